@@ -1,0 +1,1 @@
+"""ratedcoil_frontend measurement code and model."""
