@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic/tag_logic.spice
 
-.PHONY: all netlists logic whole test signoff clean
+.PHONY: all netlists logic logic-bench whole test clean
 
 all: netlists logic
 
@@ -30,6 +30,20 @@ build/logic/tag_logic.json: rtl/tag_logic.sv scripts/synth_logic.tcl
 # write the logic as a SPICE subcircuit of kit cells
 $(LOGIC): build/logic/tag_logic.json scripts/logic_spice.py
 	python3 scripts/logic_spice.py $< $(KIT_CELLS) $@
+
+# run the logic testbench in Icarus
+logic-bench: build/logic/tag_logic_tb.vvp
+	vvp -n $<
+
+build/logic/tag_logic_tb.vvp: rtl/tag_logic.sv benches/logic/tag_logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test:
+	python3 -m pytest -v tests
+
+whole: all
+	signoff sim signoff/frontend.toml whole --corner tt
 
 clean:
 	rm -rf build

@@ -1,12 +1,17 @@
 * ratedcoil_frontend top level
 
-* Analog front end
-.subckt ratedcoil_analog coil_a coil_b vrect vdd18 vref mod clk_carrier vss
-xrectifier coil_a coil_b vrect ibias_rect vss rectifier
+* Blocks fed from the rectified node
+.subckt ratedcoil_core coil_a coil_b vrect vdd18 vref mod clk_carrier ibias_rect vss
 xbias vrect vss ibias_reg ibias_clk ibias_rect bias_reference
 xregulator vrect vref vdd18 ibias_reg vss regulator
 xclock coil_a coil_b vrect vdd18 ibias_clk clk_carrier vss clock_comparator
 xmodulator coil_a coil_b vrect mod vss modulator
+.ends ratedcoil_core
+
+* Analog front end
+.subckt ratedcoil_analog coil_a coil_b vrect vdd18 vref mod clk_carrier vss
+xrectifier coil_a coil_b vrect ibias_rect vss rectifier
+xcore coil_a coil_b vrect vdd18 vref mod clk_carrier ibias_rect vss ratedcoil_core
 .ends ratedcoil_analog
 
 * Front end with the tag logic on the rail
