@@ -1,19 +1,17 @@
 quiescent current from the rectified node with the logic idle
 
-.param coil_peak=3.5 load_ua=0 kc=0.035
+.param coil_peak=3.5 kc=0.035
 .include spice/coil_model.spice
 .include spice/ratedcoil_frontend.spice
 
 * reader and coupled tag coil
 vdrive drive 0 sin(0 0.5 125k)
-xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=330p
-vtarget target 0 {coil_peak}
+xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p
+vlevel level 0 {coil_peak}
+vloadset loadset 0 0
 
-* front end split at the rectified node, logic held in reset
-xrectifier coil_a coil_b vrect_out ibias_rect 0 rectifier
-vsense vrect_out vrect 0
-xcore coil_a coil_b vrect vdd18 vref mod clk_carrier ibias_rect 0 ratedcoil_core
-xlogic clk_carrier rst_n data mod clk_bit vdd18 0 tag_logic
+* front end with the logic held in reset
+xdut coil_a coil_b vrect vdd18 vref data rst_n clk_carrier clk_bit 0 ratedcoil_frontend
 vrefsource refsource 0 1.2
 rref refsource vref 100k
 cref vref 0 2p
@@ -23,39 +21,88 @@ rdata data 0 1k
 .control
 set num_threads=1
 
-* tank constants of the coil model
+* tank constants of the coil model, with the front end's own conductance and
+* current (about 13.3 uS and 7 uA at tt) for the first guess
 let beta = 1e-3/(4.7e-3*52.36)
 let alpha = sqrt(1/4.7)*0.5/52.36
-let gtank = 11.8e-6
+let gtank = 13.3e-6
+let runs = 0
+let miss = 1
+let target = 0
+let aim = 0
+let kc = 0
+let klast = 0
+let vpeak = 0
+let vlast = 0
+let knext = 0
 
-* first guess
+* aim 0.6% outside the middle of the field range, so that the 0.5% tolerance
+* never leaves a run inside the range's ends
 op
-let vtarg = v(target)
-let csink = 2*20e-6
-let k0 = (alpha - sqrt(alpha*alpha - 4*beta*vtarg*(vtarg*gtank + csink)))/(2*beta*vtarg)
-set k0 = $&k0
-set vtarg = $&vtarg
-
-* settle at the guess and correct once
-alterparam kc = $k0
+let target = v(level)
+let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
+let sink = 2*(7 + v(loadset))*1e-6
+let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
+alterparam kc = $&kc
 reset
-save v(coil_a) v(coil_b)
-tran 100n 1.1m 0 100n
-let vab = v(coil_a) - v(coil_b)
-meas tran vpk0 max vab from=1.0m to=1.1m
-let csink = alpha*$k0 - vpk0*(gtank + beta*$k0*$k0)
-let k1 = (alpha - sqrt(alpha*alpha - 4*beta*$vtarg*($vtarg*gtank + csink)))/(2*beta*$vtarg)
-set k1 = $&k1
-echo "coupling_k = $k1"
 
-* settled current over whole cycles
-alterparam kc = $k1
-reset
-save v(coil_a) v(coil_b) i(vsense)
-tran 100n 1.2m 0 100n
+* run from zero field and pause after the settle; when the settled peak misses,
+* correct the coupling and start again, else let the run go on
+* The first correction refits the sink to the tank law at the measured peak,
+* later ones are secant steps.
+while miss > 0.005
+  if runs > 4
+    echo "error: coupling calibration did not converge"
+    quit 1
+  end
+  let runs = runs + 1
+  save v(coil_a) v(coil_b) v(vrect) v(xdut.xanalog.xrectifier.vbridge) @m.xdut.xanalog.xrectifier.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+  stop when time > 1.1m
+  tran 100n 1.2m 0 100n
+  let vab = v(coil_a) - v(coil_b)
+  let vpeak = -1
+  meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
+  if vpeak < 0
+    echo "error: no coil peak found"
+    quit 1
+  end
+  let miss = abs(vpeak/aim - 1)
+  echo "calibration run $&runs: kc = $&kc, coil peak $&vpeak V"
+  if miss > 0.005
+    if runs > 1
+      let knext = kc + (aim - vpeak)*(kc - klast)/(vpeak - vlast)
+    else
+      let sink = alpha*kc - vpeak*(gtank + beta*kc*kc)
+      let knext = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
+    end
+    let klast = kc
+    let vlast = vpeak
+    let kc = knext
+    delete all
+    alterparam kc = $&kc
+    reset
+  end
+end
+echo "coupling_k = $&kc"
+delete all
+resume
+
+* settled peak and the mean current through the blocking switch over twelve whole cycles
+* Every consumer on vrect, the blocking comparator included, is fed through
+* that switch. The kit reports the magnitude of the channel current, so its
+* direction is taken from the voltage across the switch.
 let vab = v(coil_a) - v(coil_b)
-meas tran settled max vab from=1.1m to=1.2m
-meas tran current avg i(vsense) from=1.104m to=1.2m
+let settled = -1
+let current = -1
+let iswitch = @m.xdut.xanalog.xrectifier.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+let forward = v(xdut.xanalog.xrectifier.vbridge) gt v(vrect)
+let isigned = iswitch*(2*forward - 1)
+meas tran settled max vab from=1.1m to=1.2m > /dev/null
+meas tran current avg isigned from=1.104m to=1.2m > /dev/null
+if settled <= 0 or current <= 0
+  echo "error: a measurement found no event"
+  quit 1
+end
 let iq = 1e6*current
 echo "coil_peak_v = $&settled"
 echo "iq_ua = $&iq"

@@ -7,9 +7,9 @@ ratedcoil_frontend whole circuit from zero field
 
 * reader and coupled tag coil
 vdrive drive 0 sin(0 0.5 125k)
-xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=330p
-vtarget target 0 {coil_peak}
-vloadvalue loadvalue 0 {load_ua}
+xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p
+vlevel level 0 {coil_peak}
+vloadset loadset 0 {load_ua}
 
 * front end
 xdut coil_a coil_b vrect vdd18 vref data rst_n clk_carrier clk_bit 0 ratedcoil_frontend
@@ -34,36 +34,72 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* tank constants of the coil model
+* tank constants of the coil model, with the front end's own conductance and
+* current (about 13.3 uS and 7 uA at tt) for the first guess
 let beta = 1e-3/(4.7e-3*52.36)
 let alpha = sqrt(1/4.7)*0.5/52.36
-let gtank = 11.8e-6
+let gtank = 13.3e-6
+let runs = 0
+let miss = 1
+let target = 0
+let aim = 0
+let kc = 0
+let klast = 0
+let vpeak = 0
+let vlast = 0
+let knext = 0
 
-* first guess from the load
+* aim 0.6% outside the middle of the field range, so that the 0.5% tolerance
+* never leaves a run inside the range's ends
 op
-let vtarg = v(target)
-let csink = 2*(20e-6 + 1e-6*v(loadvalue))
-let k0 = (alpha - sqrt(alpha*alpha - 4*beta*vtarg*(vtarg*gtank + csink)))/(2*beta*vtarg)
-set k0 = $&k0
-set vtarg = $&vtarg
-
-* settle at the guess
-alterparam kc = $k0
+let target = v(level)
+let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
+let sink = 2*(7 + v(loadset))*1e-6
+let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
+alterparam kc = $&kc
 reset
-save v(coil_a) v(coil_b)
-tran 100n 1.1m 0 100n
-let vab = v(coil_a) - v(coil_b)
-meas tran vpk0 max vab from=1.0m to=1.1m
-let csink = alpha*$k0 - vpk0*(gtank + beta*$k0*$k0)
-let k1 = (alpha - sqrt(alpha*alpha - 4*beta*$vtarg*($vtarg*gtank + csink)))/(2*beta*$vtarg)
-set k1 = $&k1
-echo "coupling_k = $k1"
 
-* measured run from zero field
-alterparam kc = $k1
-reset
-save v(coil_a) v(coil_b) v(reader) v(vrect) v(vdd18) v(clk_carrier) v(xdut.mod) v(rst_n) v(data)
-tran 100n 2.4m 0 100n
+* run from zero field and pause after the settle; when the settled peak misses,
+* correct the coupling and start again, else let the run go on
+* The first correction refits the sink to the tank law at the measured peak,
+* later ones are secant steps.
+while miss > 0.005
+  if runs > 4
+    echo "error: coupling calibration did not converge"
+    quit 1
+  end
+  let runs = runs + 1
+  save v(coil_a) v(coil_b) v(reader) v(vrect) v(vdd18) v(clk_carrier) v(xdut.mod) v(rst_n) v(data)
+  stop when time > 1.1m
+  tran 100n 2.4m 0 100n
+  let vab = v(coil_a) - v(coil_b)
+  let vpeak = -1
+  meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
+  if vpeak < 0
+    echo "error: no coil peak found"
+    quit 1
+  end
+  let miss = abs(vpeak/aim - 1)
+  echo "calibration run $&runs: kc = $&kc, coil peak $&vpeak V"
+  if miss > 0.005
+    if runs > 1
+      let knext = kc + (aim - vpeak)*(kc - klast)/(vpeak - vlast)
+    else
+      let sink = alpha*kc - vpeak*(gtank + beta*kc*kc)
+      let knext = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
+    end
+    let klast = kc
+    let vlast = vpeak
+    let kc = knext
+    delete all
+    alterparam kc = $&kc
+    reset
+  end
+end
+echo "coupling_k = $&kc"
+delete all
+resume
+
 wrdata whole.dat v(coil_a) v(coil_b) v(reader) v(vrect) v(vdd18) v(clk_carrier) v(xdut.mod) v(rst_n) v(data)
 .endc
 .end

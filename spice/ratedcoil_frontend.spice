@@ -3,7 +3,7 @@
 * Blocks fed from the rectified node
 .subckt ratedcoil_core coil_a coil_b vrect vdd18 vref mod clk_carrier ibias_rect vss
 xbias vrect vss ibias_reg ibias_clk ibias_rect bias_reference
-xregulator vrect vref vdd18 ibias_reg vss regulator
+xregulator vrect vref vdd18 vdd18 ibias_reg vss regulator
 xclock coil_a coil_b vrect vdd18 ibias_clk clk_carrier vss clock_comparator
 xmodulator coil_a coil_b vrect mod vss modulator
 .ends ratedcoil_core
