@@ -88,7 +88,7 @@ while miss > 0.005
     end
     let klast = kc
     let vlast = vpeak
-    let kc = knext
+    let kc = min(max(knext, 0.5*kc), 2*kc)
     delete all
     alterparam kc = $&kc
     reset

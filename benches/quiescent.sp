@@ -21,6 +21,9 @@ rdata data 0 1k
 .control
 set num_threads=1
 
+* resolve the logic's clock edges, which the default tolerances step across
+option trtol=1 reltol=1e-4
+
 * tank constants of the coil model, with the front end's own conductance and
 * current (about 13.3 uS and 7 uA at tt) for the first guess
 let beta = 1e-3/(4.7e-3*52.36)
@@ -77,7 +80,7 @@ while miss > 0.005
     end
     let klast = kc
     let vlast = vpeak
-    let kc = knext
+    let kc = min(max(knext, 0.5*kc), 2*kc)
     delete all
     alterparam kc = $&kc
     reset

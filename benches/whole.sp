@@ -31,6 +31,9 @@ rdata datasource data 1k
 
 .control
 set num_threads=1
+
+* resolve the logic's clock edges, which the default tolerances step across
+option trtol=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 
@@ -90,7 +93,7 @@ while miss > 0.005
     end
     let klast = kc
     let vlast = vpeak
-    let kc = knext
+    let kc = min(max(knext, 0.5*kc), 2*kc)
     delete all
     alterparam kc = $&kc
     reset

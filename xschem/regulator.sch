@@ -88,7 +88,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=n1}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=x}
-C {lab_pin.sym} 1620 30 0 1 {name=l35 lab=vrect}
+C {lab_pin.sym} 1620 30 0 1 {name=l35 lab=limit}
 C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vrect}
 T {8u/2u: second stage, about 0.3 uA at no load} 1660 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=M8 L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -190,3 +190,30 @@ C {devices/capa.sym} 3600 600 0 0 {name=Cw4 m=1 value=10f footprint=1206 device=
 C {lab_pin.sym} 3600 570 0 1 {name=l88 lab=db}
 C {lab_pin.sym} 3600 630 0 1 {name=l89 lab=vss}
 T {wire load, estimate} 3630 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -700 0 0 {name=MB1 L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/4u: 0.25 uA copy of ibias for the limiter} 1640 -710 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 -730 0 1 {name=l901 lab=pbias}
+C {lab_pin.sym} 1580 -700 0 0 {name=l902 lab=ibias}
+C {lab_pin.sym} 1620 -670 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 1620 -700 0 1 {name=l904 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -700 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/4u: limiter reference diode} 1940 -710 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1920 -730 0 1 {name=l905 lab=vrect}
+C {lab_pin.sym} 1880 -700 0 0 {name=l906 lab=pbias}
+C {lab_pin.sym} 1920 -670 0 1 {name=l907 lab=pbias}
+C {lab_pin.sym} 1920 -700 0 1 {name=l908 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -700 0 0 {name=M7L L=8 W=80 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {80u/8u: caps the second stage near 5 uA, so dropout cannot load vrect, long for low output conductance} 2240 -710 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2220 -730 0 1 {name=l909 lab=vrect}
+C {lab_pin.sym} 2180 -700 0 0 {name=l910 lab=pbias}
+C {lab_pin.sym} 2220 -670 0 1 {name=l911 lab=limit}
+C {lab_pin.sym} 2220 -700 0 1 {name=l912 lab=vrect}

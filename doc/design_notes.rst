@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix.
+Figures come from the schematic at the corner named, through
+``signoff sim signoff/frontend.toml BENCH --corner CORNER``, unless the entry
+says otherwise.
+
+Rectifier
+---------
+
+Bare bridge into the reservoir
+  The cross-coupled bridge was run once without the blocking switch, straight
+  into the 600 pF reservoir, at tt with 45 uA (``benches/bridge_only.sp``, run
+  by hand with plain ngspice). With the fixed 0.5 V reader drive the coil
+  never reached 3.5 V: the best was a 2.50 V peak at a coupling of 0.15, where
+  the bridge moved 1463 pC forward and 1103 pC back each cycle (75%), and vrect
+  swung from 1.39 V to 2.47 V. The PMOS facing the high coil end conducts for
+  the whole half-cycle, so the reservoir sits across the tuning capacitor.
+  This is why the bridge drives only the light node vbridge and a blocking
+  switch feeds the reservoir.
+
+Slow turn-off of the blocking switch
+  A plain common-gate comparator with a 0.25 uA sink slewed its output over
+  2.5 V at a 5 V field, so the switch stayed on after the coil fell below vrect:
+  6.8% reverse charge and periodic dumps from vrect. A class-AB second stage,
+  whose pull-up takes its current from the signal, fixed it.
+
+Negative comparator offset at slow_cold
+  The switch opened 3 mV late (4.4% reverse charge). Widening the pull-up from
+  12 um to 24 um moved the offset to +6 mV, and reverse charge to 0.19%.
+
+Driver crowbar current
+  A 12u/3u output inverter drew 11 uA from vrect at 5 V while its input
+  slewed. Smaller, skewed inverters brought this to about 1 uA.
+
+Chatter after turn-off at fast_hot and 5.0 V (open)
+  After turn-off the comparator loop holds the switch half-on for about
+  250 ns, which costs about 5.6 uA from vrect, over the 1 uA comparator
+  budget. Drop and reverse charge still pass. Hysteresis current on the
+  comparator's first stage cures it at tt but not at fast_hot.
+
+Model bins
+  The nfet_g5v0d10v5 bin at W = 20 um with four fingers and L = 0.5 um stops
+  ngspice with "Pclm not positive". The large devices use 24 um or more. The
+  longest channel the g5v0d10v5 models accept is 20 um.
+
+Bias reference
+--------------
+
+Start-up pull-up out of range
+  The first start-up branch used a 0.5u/50u PMOS as a weak pull-up. No model
+  bin covers L = 50 um, and at 20 um the pull-up would draw microamperes at
+  5 V. The start-up now couples the vrect ramp through a 0.8 pF MIM capacitor
+  onto the kick device, and draws no static current.
+
+Start-up not shown necessary (open)
+  With the kick device's gate tied to vss, the core still starts from both
+  ramps in the bias bench, because the ramp couples into the mirror gates.
+  The bench therefore does not yet show that the start-up branch is needed,
+  and the planted start-up fault is not built.
+
+Clock comparator
+----------------
+
+Slow clock edges
+  With one inverter as level shifter, clk_carrier had 28 ns to 40 ns edges,
+  because the comparator output slews at about 0.05 V/ns on a 1 uA mirror. A
+  second inverter on the rail fixed it.
+
+Hysteresis spread
+  With small load devices, mismatch gave a hysteresis sigma of 7.8 mV and a
+  lowest value of 54 mV. Four times the area brought it to 4.3 mV and 68.5 mV,
+  at the cost of about 90 ns more edge delay.
+
+Regulator
+---------
+
+Miller current into a node tied to vrect
+  With the Miller capacitor fed into a node referred to vrect, the rail
+  followed that node and rejection at 250 kHz was 1 dB to 20 dB. The Miller
+  capacitor now feeds the source of the NMOS cascode, which is referred to
+  ground.
+
+Resonance near 300 kHz
+  At these currents the cascode-node pole fell below the loop's crossover,
+  leaving 7 dB of gain margin and a dip in rejection. A series 590 kohm and
+  4.3 pF from the first-stage output to vrect damps it.
+
+Short pass device
+  At L = 0.5 um the pass device's output conductance capped the 250 kHz
+  rejection near 20 dB at vrect 2.0 V. It is now 240u/2u.
+
+Start-up overshoot
+  The rail peaked at 1.98 V at fast_hot with vrect ramping to 5 V, above the
+  1.95 V rating of the logic cells, because the first-stage output must slew
+  through the damping capacitor. Doubling the tail current to 1 uA brought the
+  peak to 1.948 V (scratch start-up deck, vrect ramp of 100 us), which leaves
+  2 mV.
+
+Gain margin at slow_cold
+  With the damping resistor at 690 kohm the gain margin was 9.2 dB at
+  slow_cold, 5.0 V and 20 uA. 590 kohm gives 11.1 dB.
+
+Loop probe
+  The first cut put a 0 V source inside the cell to break the loop. The
+  divider top is now a port (sense), joined to vdd18 at the top level, so the
+  loop bench places its probe outside the cell.
+
+Testbenches
+-----------
+
+Coupling calibration
+  One correction of the coupling by the tank law, with the tag's conductance
+  taken as 11.8 uS, landed 3% to 13% low at 5.0 V, because the front end's own
+  loss grows with the field. The benches now start from a guess fitted to the
+  tt runs (13.3 uS and 7 uA), correct once by the tank law, then by secant
+  steps, and pause each run after the settle so that a missed run costs only
+  the settle.
