@@ -33,7 +33,8 @@ xprobe probea probeb copyr mod 0 modulator
 set num_threads=1
 
 * tank constants of the coil model, with the front end's own conductance and
-* current (about 13.3 uS and 7 uA at tt) for the first guess
+* current (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
+* first guess
 let beta = 1e-3/(4.7e-3*52.36)
 let alpha = sqrt(1/4.7)*0.5/52.36
 let gtank = 13.3e-6
@@ -52,7 +53,7 @@ let knext = 0
 op
 let target = v(level)
 let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
-let sink = 2*(7 + v(loadset))*1e-6
+let sink = 2*(8.3 + 1.13*v(loadset))*1e-6
 let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
 alterparam kc = $&kc
 reset

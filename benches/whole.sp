@@ -29,16 +29,19 @@ vdatasource datasource 0 pwl(0 1.8 {trelease+2.5*tbit} 1.8 {trelease+2.5*tbit+20
 + {trelease+3.5*tbit} 0 {trelease+3.5*tbit+20n} 1.8)
 rdata datasource data 1k
 
+
+* resolve the logic's clock edges, which the default tolerances step across, and
+* integrate by Gear, because trapezoidal ringing flips the flip-flops' latches
+.options trtol=1 reltol=1e-4 method=gear
+
 .control
 set num_threads=1
-
-* resolve the logic's clock edges, which the default tolerances step across
-option trtol=1 reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 
 * tank constants of the coil model, with the front end's own conductance and
-* current (about 13.3 uS and 7 uA at tt) for the first guess
+* current (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
+* first guess
 let beta = 1e-3/(4.7e-3*52.36)
 let alpha = sqrt(1/4.7)*0.5/52.36
 let gtank = 13.3e-6
@@ -57,7 +60,7 @@ let knext = 0
 op
 let target = v(level)
 let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
-let sink = 2*(7 + v(loadset))*1e-6
+let sink = 2*(8.3 + 1.13*v(loadset))*1e-6
 let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
 alterparam kc = $&kc
 reset
@@ -104,5 +107,8 @@ delete all
 resume
 
 wrdata whole.dat v(coil_a) v(coil_b) v(reader) v(vrect) v(vdd18) v(clk_carrier) v(xdut.mod) v(rst_n) v(data)
+
+* report the run's own processor time, for the simulation budget
+rusage time
 .endc
 .end

@@ -6,6 +6,26 @@ Figures come from the schematic at the corner named, through
 ``signoff sim signoff/frontend.toml BENCH --corner CORNER``, unless the entry
 says otherwise.
 
+Modulator
+---------
+
+First sizing
+  With the MOS load at 1u/20u and a 90 kohm resistor, the on-conductance rose
+  from 3.4 uS to 5.0 uS between a 3.5 V and a 5.0 V coil peak (scratch deck,
+  coil ends driven as half-waves), more adaptation than the reflected reader
+  conductance asks for. The first cut uses 1u/15u and a 120 kohm resistor.
+
+Depth at fast_hot with 20 uA (open)
+  The settled depth is 18.4% to 23.5% at tt and 20.3% to 26.3% at
+  slow_cold, but 13.4% at fast_hot, 3.5 V and 20 uA (mod bench). At 85 C the
+  MOS load carries less current, the on-conductance falls to 3.47 uS against
+  3.69 uS at tt, and the front end draws more current, so the coupling and
+  the reader's reflected conductance are higher. The MOS carries most of the
+  on-resistance at the weak end (about 58%), which makes the corner spread
+  wide. The next attempt gives the resistor the larger share (about 150 kohm
+  with a 1u/9u load), which keeps the adaptation with the field and narrows
+  the spread over temperature.
+
 Rectifier
 ---------
 
@@ -102,10 +122,36 @@ Gain margin at slow_cold
   With the damping resistor at 690 kohm the gain margin was 9.2 dB at
   slow_cold, 5.0 V and 20 uA. 590 kohm gives 11.1 dB.
 
+Current in dropout stalled the start-up
+  In the whole circuit the coil peak stuck near 1.6 V at couplings that give
+  3.5 V once running. Below vrect 2.0 V the loop drove the second stage and
+  the pass-gate mirror hard on, and the regulator drew 17 uA to 28 uA at vrect
+  1.4 V to 1.8 V (DC sweep at tt), so the tank could not lift vrect past the
+  dropout region. A PMOS limiter from an ibias copy now caps the second stage
+  near 5 uA, and the draw in dropout is at most 12 uA. The limiter costs about
+  1 dB of 250 kHz rejection at vrect 2.0 V and 20 uA.
+
 Loop probe
   The first cut put a 0 V source inside the cell to break the loop. The
   divider top is now a port (sense), joined to vdd18 at the top level, so the
   loop bench places its probe outside the cell.
+
+Tag logic
+---------
+
+Counter miscounted behind the comparator's clock
+  With the flip-flops clocked straight from the clock comparator, whose last
+  inverter is a thick-oxide device on the rail, the clock edge took about
+  8 ns and the counter toggled twice on some edges (the counter's own hold
+  path through one inverter is shorter than the edge). Synthesis now puts a
+  sky130_fd_sc_hd clkbuf_2 on the carrier clock.
+
+Clock edges stepped over
+  With ngspice's default truncation tolerance and a 100 ns step limit, the
+  solver crossed a whole clock edge in one step, and the flip-flops latched
+  wrong values. The whole-circuit and quiescent benches set trtol=1 and
+  reltol=1e-4 as a .options card, which survives the calibration's resets (a
+  control-section "option" command does not).
 
 Testbenches
 -----------

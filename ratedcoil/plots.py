@@ -1,0 +1,65 @@
+"""Datasheet plots from the testbench runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from ratedcoil import measure
+from ratedcoil.waveform import WaveformError, column, read_table
+from ratedcoil.whole_post import CARRIER, CYCLES_PER_BIT, PATTERN
+
+
+def whole_run(path, output, title):
+    """Reader-coil envelope, mod and rail of one whole-circuit run."""
+    table = read_table(path)
+    time = column(table, "time")
+    release = measure.rising_crossings(time, column(table, "v(rst_n)"), 0.9)[0]
+    start, stop = release - 200e-6, time[-1]
+    centres, envelope = measure.cycle_amplitudes(time, column(table, "v(reader)"), CARRIER, start, stop)
+    _, coil = measure.cycle_amplitudes(time, column(table, "v(coil_a)") - column(table, "v(coil_b)"), CARRIER,
+                                       start, stop)
+    keep = (time >= start) & (time <= stop)
+
+    figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True)
+    axes[0].plot(centres * 1e3, envelope, color="tab:blue")
+    axes[0].set_ylabel("reader coil\namplitude (V)")
+    axes[1].plot(centres * 1e3, coil, color="tab:green")
+    axes[1].set_ylabel("tag coil\npeak (V)")
+    axes[2].plot(time[keep] * 1e3, column(table, "v(xdut.mod)")[keep], color="tab:red")
+    axes[2].set_ylabel("mod (V)")
+    axes[3].plot(time[keep] * 1e3, column(table, "v(vdd18)")[keep], color="tab:purple")
+    axes[3].set_ylabel("vdd18 (V)")
+    axes[3].set_xlabel("time (ms)")
+    edges = measure.rising_crossings(time, column(table, "v(clk_carrier)"), 0.9)
+    edges = edges[edges > release]
+    if len(edges) >= CYCLES_PER_BIT:
+        for index in range(len(PATTERN) + 1):
+            boundary = edges[CYCLES_PER_BIT - 1] + index * CYCLES_PER_BIT / CARRIER
+            for axis in axes:
+                axis.axvline(boundary * 1e3, color="grey", linewidth=0.5)
+    axes[0].set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", help="whole.dat written by the whole-circuit testbench")
+    parser.add_argument("output", help="PNG file to write")
+    parser.add_argument("--title", default="whole circuit")
+    arguments = parser.parse_args()
+    try:
+        whole_run(arguments.waveform, arguments.output, arguments.title)
+    except (WaveformError, ValueError, IndexError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
