@@ -30,10 +30,6 @@ vdatasource datasource 0 pwl(0 1.8 {trelease+2.5*tbit} 1.8 {trelease+2.5*tbit+20
 rdata datasource data 1k
 
 
-* resolve the logic's clock edges, which the default tolerances step across, and
-* integrate by Gear, because trapezoidal ringing flips the flip-flops' latches
-.options trtol=1 reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 set wr_singlescale

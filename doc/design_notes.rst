@@ -149,9 +149,17 @@ Counter miscounted behind the comparator's clock
 Clock edges stepped over
   With ngspice's default truncation tolerance and a 100 ns step limit, the
   solver crossed a whole clock edge in one step, and the flip-flops latched
-  wrong values. The whole-circuit and quiescent benches set trtol=1 and
-  reltol=1e-4 as a .options card, which survives the calibration's resets (a
-  control-section "option" command does not).
+  wrong values. The whole-circuit bench sets trtol=1 and reltol=1e-4 as a
+  .options card, which survives the calibration's resets (a control-section
+  "option" command does not, and one given at a pause has no effect).
+
+Flip-flops flipped between clock edges
+  With the edges resolved, a counter flip-flop still changed state a few
+  nanoseconds before a clock edge, with its clock and reset steady, in the
+  whole circuit (a shortened run at tt, 3.5 V and 20 uA). Trapezoidal
+  integration rang on the latch nodes during a 6 ns step. With Gear
+  integration the counter followed every edge; a higher Newton iteration
+  limit did not help. The whole-circuit bench integrates by Gear.
 
 Testbenches
 -----------
