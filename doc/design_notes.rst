@@ -146,20 +146,23 @@ Counter miscounted behind the comparator's clock
   path through one inverter is shorter than the edge). Synthesis now puts a
   sky130_fd_sc_hd clkbuf_2 on the carrier clock.
 
-Clock edges stepped over
-  With ngspice's default truncation tolerance and a 100 ns step limit, the
-  solver crossed a whole clock edge in one step, and the flip-flops latched
-  wrong values. The whole-circuit bench sets trtol=1 and reltol=1e-4 as a
-  .options card, which survives the calibration's resets (a control-section
-  "option" command does not, and one given at a pause has no effect).
-
-Flip-flops flipped between clock edges
-  With the edges resolved, a counter flip-flop still changed state a few
-  nanoseconds before a clock edge, with its clock and reset steady, in the
-  whole circuit (a shortened run at tt, 3.5 V and 20 uA). Trapezoidal
-  integration rang on the latch nodes during a 6 ns step. With Gear
-  integration the counter followed every edge; a higher Newton iteration
-  limit did not help. The whole-circuit bench integrates by Gear.
+Counter misses edges in the whole circuit (open)
+  At ngspice's default tolerances, with a 100 ns step limit, the solver
+  crosses a whole clock edge in one step, and the flip-flops latch wrong
+  values, so the whole-circuit run sends the wrong pattern (tt, all four
+  conditions). With trtol=1 and reltol=1e-4 as a .options card the edges are
+  resolved, but a counter flip-flop still changed state a few nanoseconds
+  before a clock edge, with its clock and reset steady (shortened run at tt,
+  3.5 V and 20 uA): trapezoidal integration rang on its latch nodes during a
+  6 ns step. With Gear integration as well, the counter followed every edge in
+  that run and in a 400 us run of the clock comparator and logic alone (clock
+  bit after exactly 16 edges, mod after 32), and a higher Newton iteration
+  limit or Gear alone did not help. Those settings cost about 17 minutes of
+  processor time per simulated millisecond of the whole circuit, so one
+  whole-circuit run would take about an hour against the 10-minute budget,
+  and the CI run would pass its 120-minute limit. The whole-circuit bench
+  therefore runs at the default tolerances, and the main-function rows stay
+  open until the run is made fast enough at those settings.
 
 Testbenches
 -----------

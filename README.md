@@ -26,7 +26,57 @@ the data as load modulation on its own coil.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists, no layout yet),
+simulated in ngspice through `signoff sim signoff/frontend.toml BENCH` at the
+corners named; "all corners" means tt (27 C), slow_cold (ss, -40 C, R and C
+high) and fast_hot (ff, 85 C, R and C low). Rows that are not met are on the
+pending list in `signoff/pending`.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| settled modulation depth | 15% to 30% | 18.4% to 23.5% at tt, 20.3% to 26.3% at slow_cold, 13.4% to 18.4% at fast_hot (not met) | mod bench, all corners, 3.5 and 5.0 V, 0 and 20 uA |
+| modulator on-conductance | | 3.5 to 3.7 uS at 3.5 V, 4.8 to 5.1 uS at 5.0 V (tt) | mod bench, tt |
+| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 26.4 dB at tt, 28.0 dB at slow_cold, 24.6 dB at fast_hot (not met), worst at vrect 2.0 V and 20 uA | psrr bench, all corners |
+| rejection at 3 kHz | | 52.9 dB or more | psrr bench, all corners |
+| regulator phase margin | at least 45 degrees | 64 degrees or more | loop bench, all corners, vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator gain margin | at least 10 dB | 15.1 dB or more | loop bench, all corners |
+| rail over mismatch | 1.71 V to 1.89 V | 1.789 V to 1.812 V | reg_dc bench, tt, 30 samples |
+| quiescent current from vrect, logic idle | at most 20 uA | 11.2 uA at 3.5 V, 12.3 uA at 5.0 V | quiescent bench, tt |
+| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.03 V to 0.07 V | rectifier bench, all corners, 2.8 and 5.0 V |
+| rectifier reverse charge | at most 5% (own row) | 0.26% or less | rectifier bench, all corners |
+| bias start-up ratio | 0.9 to 1.1 | 0.9998 to 1.0000 | bias bench, all corners, 10 us and 1 ms ramps |
+| clock edges over mismatch | 0 missing or extra | 0 | clock bench (block level), tt, 10 samples at 3.5 and 5.0 V |
+| clock hysteresis | 50 to 100 mV (plan) | 68.5 mV to 81.2 mV | clock bench, tt, mismatch |
+| logic testbench failures and unknown outputs | 0 | 0 and 0 | logic bench (Icarus) |
+
+The whole circuit (coil model, five analog blocks and the logic as kit-cell
+transistors, from zero field) was run in the CI rehearsal of this revision
+(`signoff run signoff/frontend.toml`, default ngspice tolerances). At tt:
+
+| condition | coil peak | rail min to max | ripple | vrect min | bits | clock edge errors | stress margin |
+|---|---|---|---|---|---|---|---|
+| 3.5 V, 0 uA | 3.468 V | 1.763 V to 1.829 V | 65.1 mV | 3.02 V | 3 of 4 | 0 | 0.081 V |
+| 3.5 V, 20 uA | 3.482 V | 1.749 V to 1.845 V | 96.0 mV | 2.80 V | 4 of 4 | 0 | 0.077 V |
+| 5.0 V, 0 uA | 5.010 V | 1.710 V to 1.874 V | 163.8 mV | 4.06 V | 3 of 4 | 0 | 0.052 V |
+| 5.0 V, 20 uA | 5.035 V | 1.758 V to 1.832 V | 73.5 mV | 4.10 V | 1 of 4 | 0 | 0.070 V |
+
+The pattern is not sent correctly yet, so the main-function and ripple rows
+are open; the four bits at 3.5 V and 20 uA are decoded by chance, as the plot
+of that run shows (`doc/plots/whole_tt_3p5V_20uA.png`, drawn by
+`python3 -m ratedcoil.plots` from the run's waveform file). At these tolerances the transistor-level counter misses or doubles
+some clock edges, and the modulator then switches at random, which is also
+what moves the rail. With Gear integration and tight tolerances the counter
+followed every edge in a shortened whole-circuit run, and a tt run at 5.0 V
+and 0 uA with tight tolerances (trapezoidal) sent all four bits with 3.6 mV
+of rail ripple, but those settings take about an hour per run; the design
+notes give the details.
+
+One whole run at slow_cold (3.5 V, 0 uA) took 7 minutes of wall time on one
+ngspice thread, on the 8-core CI machine loaded with seven other runs, with
+three settles of 1.1 ms before the measured run. The plan's budget is 10
+minutes. The CI run as a whole takes longer than the 30-minute aim, because
+the fifteen whole-circuit runs (four conditions at three corners and the
+stretch point) each take 5 to 20 minutes.
 
 ## Running it
 
