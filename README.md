@@ -74,9 +74,10 @@ notes give the details.
 One whole run at slow_cold (3.5 V, 0 uA) took 7 minutes of wall time on one
 ngspice thread, on the 8-core CI machine loaded with seven other runs, with
 three settles of 1.1 ms before the measured run. The plan's budget is 10
-minutes. The CI run as a whole takes longer than the 30-minute aim, because
-the fifteen whole-circuit runs (four conditions at three corners and the
-stretch point) each take 5 to 20 minutes.
+minutes. The CI rehearsal of this revision took 49 minutes on 8 cores, over the
+30-minute aim, because the fifteen whole-circuit runs (four conditions at
+three corners and the stretch point) each take 5 to 25 minutes, the fast_hot
+runs longest because their coupling needs three or four settles.
 
 ## Running it
 
