@@ -2,13 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 from ratedcoil import measure
 from ratedcoil.waveform import WaveformError, column, read_table
