@@ -48,6 +48,11 @@ def rising_crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_crossings(time, values, level):
+    """Times at which values falls through level, interpolated."""
+    return rising_crossings(time, -values, -level)
+
+
 def edge_errors(time, coil, clock, level, start, stop, frequency):
     """Carrier cycles in a window without exactly one rising clock edge.
 

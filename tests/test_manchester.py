@@ -1,12 +1,16 @@
 import numpy as np
 import pytest
 
-from ratedcoil import manchester
+from ratedcoil import manchester, measure
 
 PERIOD = 8e-6
 BIT = 32 * PERIOD
 RISE_ON_LOAD = 140e-6
 FALL_OFF_LOAD = 175e-6
+PATTERN = [1, 1, 0, 1]
+RIGHT_HALVES = [1, 0, 1, 0, 0, 1, 1, 0]
+# put the 32nd carrier edge on the first bit of reader_envelope
+RELEASE = 1e-3 - 31.5 * PERIOD
 
 
 def reader_envelope(bits, step=0.02, rises_with_load=True, settle=1e-3):
@@ -60,3 +64,111 @@ def test_missing_samples_fail():
     centres, envelope, first = reader_envelope([1, 1, 0, 1])
     with pytest.raises(ValueError, match="no envelope samples"):
         manchester.decode(centres, envelope, first, BIT, 8)
+
+
+def edge(number):
+    return RELEASE + (number - 0.5) * PERIOD
+
+
+def logic_waves(halves, delay=0.1 * PERIOD):
+    """clk_bit and mod on a fine grid, up to just past the last half-bit boundary."""
+    time = np.arange(RELEASE - 20e-6, edge(len(halves) * 16 + 34), 0.1e-6)
+    count = np.clip(np.floor((time - RELEASE) / PERIOD + 0.5), 0, None).astype(int)
+    clk_bit = 1.8 * ((count // 16) % 2)
+    late = np.clip(np.floor((time - delay - RELEASE) / PERIOD + 0.5), 0, None).astype(int) // 16 - 2
+    levels = np.array(list(halves) + [0])
+    mod = 1.8 * np.where(late >= 0, levels[np.clip(late, 0, len(halves))], 0)
+    return time, clk_bit, mod
+
+
+def boundaries_of(time, clk_bit, bits=4):
+    rising = measure.rising_crossings(time, clk_bit, 0.9)
+    falling = measure.falling_crossings(time, clk_bit, 0.9)
+    return manchester.half_bit_boundaries(rising, falling, bits)
+
+
+def counted(time, clk_bit, mod, threshold=0.004):
+    boundaries = boundaries_of(time, clk_bit)
+    halves = manchester.mod_halves(time, mod, boundaries, PERIOD)
+    early = manchester.mod_high_early(time, mod, RELEASE, boundaries[0])
+    centres, envelope, _ = reader_envelope(PATTERN)
+    _, steps = manchester.decode(centres, envelope, boundaries[0], BIT, len(PATTERN))
+    return manchester.bits_correct(PATTERN, halves, steps, threshold, early)
+
+
+def test_boundaries_start_at_the_first_falling_edge():
+    time, clk_bit, _ = logic_waves(RIGHT_HALVES)
+    boundaries = boundaries_of(time, clk_bit)
+    assert boundaries == pytest.approx([edge(32 + 16 * k) for k in range(9)], abs=0.1e-6)
+
+
+def test_missing_clk_bit_edge_fails():
+    time, clk_bit, _ = logic_waves(RIGHT_HALVES)
+    rising = measure.rising_crossings(time, clk_bit, 0.9)
+    falling = measure.falling_crossings(time, clk_bit, 0.9)
+    manchester.half_bit_boundaries(rising, falling, 4)
+    with pytest.raises(ValueError, match="an edge is missing"):
+        manchester.half_bit_boundaries(np.delete(rising, 2), falling, 4)
+
+
+def test_right_run_counts_every_bit():
+    time, clk_bit, mod = logic_waves(RIGHT_HALVES)
+    boundaries = boundaries_of(time, clk_bit)
+    assert manchester.mod_halves(time, mod, boundaries, PERIOD) == RIGHT_HALVES
+    assert not manchester.mod_high_early(time, mod, RELEASE, boundaries[0])
+    assert counted(time, clk_bit, mod) == 4
+
+
+def test_wrong_mod_half_is_not_counted():
+    halves = list(RIGHT_HALVES)
+    halves[5] = 0
+    assert counted(*logic_waves(halves)) == 3
+
+
+@pytest.mark.parametrize("delay, expected", [(0.9 * PERIOD, 4), (1.5 * PERIOD, 0)])
+def test_mod_may_lag_its_boundary_by_one_cycle(delay, expected):
+    assert counted(*logic_waves(RIGHT_HALVES, delay=delay)) == expected
+
+
+def test_glitch_inside_a_half_reads_none():
+    time, clk_bit, mod = logic_waves(RIGHT_HALVES)
+    mod[(time > edge(72)) & (time < edge(72) + 2e-6)] = 0.0
+    assert manchester.mod_halves(time, mod, boundaries_of(time, clk_bit), PERIOD)[2] is None
+    assert counted(time, clk_bit, mod) == 3
+
+
+def test_early_mod_counts_no_bit():
+    time, clk_bit, mod = logic_waves(RIGHT_HALVES)
+    mod[(time > edge(31)) & (time < edge(32))] = 1.8
+    assert manchester.mod_high_early(time, mod, RELEASE, boundaries_of(time, clk_bit)[0])
+    assert counted(time, clk_bit, mod) == 0
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ([0.015, 0.015, -0.015, 0.015], 4),
+    ([0.015, 0.009, -0.015, 0.015], 3),
+    ([0.015, 0.015, -0.009, 0.015], 3),
+    ([0.015, 0.015, 0.015, 0.015], 3),
+    ([-0.015, 0.015, -0.015, 0.015], 3),
+])
+def test_steps_count_with_the_right_sign_beyond_the_threshold(steps, expected):
+    assert manchester.bits_correct(PATTERN, RIGHT_HALVES, steps, 0.01, False) == expected
+
+
+def test_scatter_of_a_known_ripple():
+    centres = (np.arange(400) + 0.5) * PERIOD
+    envelope = 1.0 + 0.001 * np.sin(2 * np.pi * centres / BIT)
+    assert manchester.envelope_scatter(centres, envelope, 0, centres[-1], BIT) == pytest.approx(0.002, rel=0.03)
+
+
+@pytest.mark.parametrize("levels", [[1.0, 1.004, 0.996], [0.996, 1.004, 1.0]])
+def test_scatter_takes_the_largest_difference_in_either_order(levels):
+    envelope = np.repeat(levels, 40)
+    centres = (np.arange(len(envelope)) + 0.5) * PERIOD
+    assert manchester.envelope_scatter(centres, envelope, 0, centres[-1], BIT) == pytest.approx(0.008, rel=1e-6)
+
+
+def test_scatter_needs_a_window_longer_than_a_half():
+    centres = (np.arange(100) + 0.5) * PERIOD
+    with pytest.raises(ValueError, match="too short"):
+        manchester.envelope_scatter(centres, np.ones(100), 0, BIT / 2, BIT)

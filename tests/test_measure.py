@@ -49,3 +49,10 @@ def test_stress_margin_takes_the_widest_spread_in_either_order():
     assert measure.stress_margin(5.5, [high, low, ground]) == pytest.approx(0.1)
     assert measure.stress_margin(5.5, [ground, low, high]) == pytest.approx(0.1)
     assert measure.stress_margin(5.5, [ground, high]) == pytest.approx(0.3)
+
+
+def test_crossings_split_by_direction():
+    time = np.linspace(0, 10e-6, 11)
+    wave = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 1.8, 0.0, 0.0, 0.0])
+    assert measure.rising_crossings(time, wave, 0.9) == pytest.approx([1.5e-6, 6.5e-6])
+    assert measure.falling_crossings(time, wave, 0.9) == pytest.approx([4.5e-6, 7.5e-6])
