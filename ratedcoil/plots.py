@@ -8,9 +8,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from ratedcoil import measure
+from ratedcoil import manchester, measure
 from ratedcoil.waveform import WaveformError, column, read_table
-from ratedcoil.whole_post import CARRIER, CYCLES_PER_BIT, PATTERN
+from ratedcoil.whole_post import CARRIER, PATTERN
 
 
 def whole_run(path, output, title):
@@ -34,13 +34,13 @@ def whole_run(path, output, title):
     axes[3].plot(time[keep] * 1e3, column(table, "v(vdd18)")[keep], color="tab:purple")
     axes[3].set_ylabel("vdd18 (V)")
     axes[3].set_xlabel("time (ms)")
-    edges = measure.rising_crossings(time, column(table, "v(clk_carrier)"), 0.9)
-    edges = edges[edges > release]
-    if len(edges) >= CYCLES_PER_BIT:
-        for index in range(len(PATTERN) + 1):
-            boundary = edges[CYCLES_PER_BIT - 1] + index * CYCLES_PER_BIT / CARRIER
-            for axis in axes:
-                axis.axvline(boundary * 1e3, color="grey", linewidth=0.5)
+    after = time > release
+    clk_bit = column(table, "v(clk_bit)")[after]
+    boundaries = manchester.half_bit_boundaries(measure.rising_crossings(time[after], clk_bit, 0.9),
+                                                measure.falling_crossings(time[after], clk_bit, 0.9), len(PATTERN))
+    for index, boundary in enumerate(boundaries):
+        for axis in axes:
+            axis.axvline(boundary * 1e3, color="grey", linewidth=0.8 if index % 2 == 0 else 0.3)
     axes[0].set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

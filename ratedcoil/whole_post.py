@@ -1,79 +1,121 @@
 """Figures of the whole-circuit run."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from ratedcoil import manchester, measure
-from ratedcoil.waveform import WaveformError, column, read_table
+from ratedcoil.waveform import WaveformError, column
 
 CARRIER = 125e3
+PERIOD = 1 / CARRIER
 CYCLES_PER_BIT = 32
+BIT_PERIOD = CYCLES_PER_BIT * PERIOD
 PATTERN = [1, 1, 0, 1]
 DEVICE_RATING = 5.5
 RAIL_RATING = 1.95
+SCATTER_WINDOW = 256e-6
+THRESHOLD_PER_SCATTER = 10
+MOD_GUARD = 1e-6
 
 
-def figures(table):
-    time = column(table, "time")
-    coil = column(table, "v(coil_a)") - column(table, "v(coil_b)")
-    rail = column(table, "v(vdd18)")
-    vrect = column(table, "v(vrect)")
-    clock = column(table, "v(clk_carrier)")
-    reader = column(table, "v(reader)")
-    period = 1 / CARRIER
+def joined(settle, run, restart, name):
+    """One vector over the whole run: the settle up to the restart, then the run shifted by it."""
+    before = column(settle, "time") <= restart
+    after = np.concatenate([[True], np.diff(column(run, "time")) > 0])
+    time = np.concatenate([column(settle, "time")[before], column(run, "time")[after] + restart])
+    values = np.concatenate([column(settle, name)[before], column(run, name)[after]])
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return time[keep], values[keep]
 
-    # find the release and the bit grid from the carrier clock
-    release = measure.rising_crossings(time, column(table, "v(rst_n)"), 0.9)
+
+def device_stress(parts, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| of any device over the parts: (volts, device, pair, time)."""
+    worst = (-1.0, None, None, None)
+    for table in parts:
+        time = column(table, "time")
+
+        def voltage(net):
+            return np.zeros_like(time) if net == "0" else column(table, f"v({net})")
+
+        for device in devices:
+            drain, gate, source = voltage(device.drain), voltage(device.gate), voltage(device.source)
+            for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
+                index = int(np.argmax(np.abs(difference)))
+                if abs(difference[index]) > worst[0]:
+                    worst = (float(abs(difference[index])), device.name, pair, float(time[index]))
+    if worst[1] is None:
+        raise WaveformError("no g5v0d10v5 device to judge")
+    return worst
+
+
+def figures(settle, run, restart, devices, log_to=None):
+    """Figures of a whole run made of a settle up to restart and a run from there."""
+
+    def series(name):
+        return joined(settle, run, restart, name)
+
+    time, rail = series("v(vdd18)")
+    _, coil_a = series("v(coil_a)")
+    _, coil_b = series("v(coil_b)")
+    _, vrect = series("v(vrect)")
+    _, clock = series("v(clk_carrier)")
+    _, reader = series("v(reader)")
+    _, mod = series("v(xdut.mod)")
+    _, clk_bit = series("v(clk_bit)")
+    coil = coil_a - coil_b
+
+    # find the release and the half-bits from clk_bit's edges
+    release = measure.rising_crossings(time, series("v(rst_n)")[1], 0.9)
     if len(release) != 1:
         raise WaveformError(f"expected one release of rst_n, found {len(release)}")
     release = release[0]
-    edges = measure.rising_crossings(time, clock, 0.9)
-    edges = edges[edges > release]
-    if len(edges) < CYCLES_PER_BIT:
-        raise WaveformError(f"only {len(edges)} clock edges after the release")
-    first_bit = edges[CYCLES_PER_BIT - 1]
-    bit_period = CYCLES_PER_BIT * period
-    end = first_bit + len(PATTERN) * bit_period
-    if end > time[-1] + 1e-9:
+    after = time > release
+    boundaries = manchester.half_bit_boundaries(
+        measure.rising_crossings(time[after], clk_bit[after], 0.9),
+        measure.falling_crossings(time[after], clk_bit[after], 0.9), len(PATTERN))
+    first_bit, end = boundaries[0], boundaries[-1]
+    if end + PERIOD > time[-1] + 1e-9:
         raise WaveformError(f"the run stops at {time[-1]:.4g} s, before the fourth bit ends at {end:.4g} s")
 
-    # settled field before the release
-    _, settled = measure.window(time, coil, release - 100e-6, release)
-    centres, envelope = measure.cycle_amplitudes(time, reader, CARRIER, release - 100e-6, end)
-    bits, steps = manchester.decode(centres, envelope, first_bit, bit_period, len(PATTERN))
+    # read mod half-bit by half-bit, allowing one cycle of lag after each edge
+    halves = manchester.mod_halves(time, mod, boundaries, PERIOD, guard=MOD_GUARD)
+    early = manchester.mod_high_early(time, mod, release, first_bit)
 
-    # rail and rectified node while the logic runs and modulates
-    start = release
+    # judge the reader-envelope steps against the unmodulated scatter
+    start = first_bit - SCATTER_WINDOW
+    centres, envelope = measure.cycle_amplitudes(time, reader, CARRIER, start, end + PERIOD)
+    scatter = manchester.envelope_scatter(centres, envelope, start, first_bit, BIT_PERIOD)
+    steps = manchester.steps_at(centres, envelope, boundaries)
+    correct = manchester.bits_correct(PATTERN, halves, steps, THRESHOLD_PER_SCATTER * scatter, early)
+
+    # settled field, rail and rectified node while the logic runs
+    _, settled = measure.window(time, coil, first_bit - 100e-6, first_bit)
+    _, running = measure.window(time, rail, release, end)
+    volts, device, pair, when = device_stress([settle, run], devices)
+    rail_peak = rail.max()
+    if log_to is not None:
+        print(f"whole: mod halves {halves}, early mod {early}, steps "
+              f"{', '.join(f'{100 * step:.3f}%' for step in steps)}, scatter {100 * scatter:.4f}%", file=log_to)
+        print(f"whole: worst device {device}, |v{pair}| {volts:.3f} V at {1e3 * when:.4f} ms", file=log_to)
     return {
         "coil_peak_v": settled.max(),
-        "rail_min_v": measure.window(time, rail, start, end)[1].min(),
-        "rail_max_v": measure.window(time, rail, start, end)[1].max(),
-        "ripple_mv": 1e3 * measure.ripple_pp(time, rail, start, end),
-        "vrect_min_v": measure.window(time, vrect, start, end)[1].min(),
-        "bits_correct": sum(int(a == b) for a, b in zip(bits, PATTERN)),
+        "rail_min_v": running.min(),
+        "rail_max_v": running.max(),
+        "rail_peak_v": rail_peak,
+        "ripple_mv": 1e3 * (running.max() - running.min()),
+        "vrect_min_v": measure.window(time, vrect, release, end)[1].min(),
+        "bits_correct": correct,
         "envelope_step_pct": 100 * min(abs(step) for step in steps),
-        "edge_errors": measure.edge_errors(time, coil, clock, 0.9, start, end, CARRIER),
-        "stress_margin_v": min(
-            measure.stress_margin(DEVICE_RATING, [column(table, "v(coil_a)"), column(table, "v(coil_b)"),
-                                                  vrect, np.zeros_like(time)]),
-            RAIL_RATING - rail.max()),
+        "envelope_scatter_pct": 100 * scatter,
+        "edge_errors": measure.edge_errors(time, coil, clock, 0.9, release, end, CARRIER),
+        "device_margin_v": DEVICE_RATING - volts,
+        "stress_margin_v": min(DEVICE_RATING - volts, RAIL_RATING - rail_peak),
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(read_table(folder / "whole.dat"))
-    except (WaveformError, ValueError) as error:
-        print(f"whole_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def write_table(path, settle, run, restart, names):
+    """Write the joined vectors as a table that waveform.read_table reads."""
+    columns = [joined(settle, run, restart, name) for name in names]
+    time = columns[0][0]
+    data = np.column_stack([time] + [values for _, values in columns])
+    header = " ".join(["time", *names])
+    np.savetxt(path, data, fmt="%.9g", header=header, comments="")

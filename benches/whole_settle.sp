@@ -1,0 +1,30 @@
+ratedcoil_frontend whole circuit, settle from zero field at the default tolerances
+
+.include benches/whole_circuit.spice
+
+* hold the logic in reset through the settle
+.param trelease=10m
+
+* land inside the one-sided field rows by more than the 0.6% that the tight
+* tolerances settle above the defaults
+.csparam cal_aim = {coil_peak > 4.25 ? coil_peak*1.011 : coil_peak*0.989}
+.csparam cal_sink = {2*(8.3 + 1.13*load_ua)*1e-6}
+
+.control
+set num_threads=1
+let cal_gtank = 13.3e-6
+set cal_step = 100n
+set cal_stop = 1.1m
+set cal_end = 1.1m
+set cal_saves = ( all )
+.endc
+
+.include benches/coupling.ctl
+
+.control
+echo "coupling_k = $&kc"
+echo "coil_peak_default_v = $&vpeak"
+write settle.raw
+rusage time
+.endc
+.end
