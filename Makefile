@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic/tag_logic.spice
 
-.PHONY: all netlists logic logic-bench whole test clean
+.PHONY: all netlists logic logic-bench logic-count whole test clean
 
 all: netlists logic
 
@@ -38,6 +38,30 @@ logic-bench: build/logic/tag_logic_tb.vvp
 build/logic/tag_logic_tb.vvp: rtl/tag_logic.sv benches/logic/tag_logic_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# count the logic's toggles at transistor level under the solver options
+CORNER ?= tt
+TEMP ?= 27
+SOLVER ?= $(shell sed -n 's/^\.options //p' benches/whole_run.sp)
+COUNT_DIR ?= build/logic_count
+
+# Take the kit's spinit as the run's .spiceinit, since the kit models need ngbehavior=hsa.
+# xschem writes the top cell with its .subckt lines commented out and an .end, so
+# restore the subcircuit before the wrapper includes it.
+logic-count: netlists logic
+	@mkdir -p $(COUNT_DIR) $(HOME)/.xschem
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(COUNT_DIR)/.spiceinit
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlist/clock_comparator.spice > $(COUNT_DIR)/clock_comparator.spice
+	{ head -n 1 benches/logic_count.sp; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice $(CORNER)'; \
+	  echo '.temp $(TEMP)'; \
+	  echo '.include $(COUNT_DIR)/clock_comparator.spice'; \
+	  echo '.include $(LOGIC)'; \
+	  echo '.include $(KIT_CELLS)'; \
+	  $(if $(SOLVER),echo '.options $(SOLVER)';) \
+	  tail -n +2 benches/logic_count.sp; } > $(COUNT_DIR)/run.sp
+	SPICE_USERINIT_DIR=$(COUNT_DIR) ngspice -b $(COUNT_DIR)/run.sp
 
 test:
 	python3 -m pytest -v tests
