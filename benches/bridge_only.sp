@@ -42,85 +42,56 @@ set num_threads=1
 * tank constants of the coil model
 let beta = 1e-3/(4.7e-3*52.36)
 let alpha = sqrt(1/4.7)*0.5/52.36
-let gtank = 11.8e-6
-let runs = 0
 let target = 0
-let sink = 0
-let kc = 0
+let load = 0
 let vpeak = 0
-let rnow = 0
-let rlast = 0
-let vlast = 0
-let reached = 0
 let kbest = 0
 let vbest = 0
 
-* guess the coupling from the load alone
+* find the strongest field the drive can give
 op
 let target = v(level)
-let sink = 2*(v(loadset) + 1)*1e-6
-let kc = (alpha - sqrt(alpha*alpha - 4*beta*target*(target*gtank + sink)))/(2*beta*target)
-alterparam kc = $&kc
-reset
-
-* settle, then correct the coupling as in the rectifier testbench
-* With the reservoir on the bridge the tank may never reach the target with
-* the fixed reader drive. The loop then gives up after four runs.
-while runs < 4
-  let runs = runs + 1
-  save v(coil_a) v(coil_b) v(vrect) v(level) vsense#branch
-  tran 20n 1.1m 0 20n
-  let vab = v(coil_a) - v(coil_b)
-  let vpeak = -1
-  meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
-  if vpeak < 0
-    echo "error: no coil peak found"
-    quit 1
-  end
-  echo "calibration run $&runs: kc = $&kc, coil peak $&vpeak V"
-  if abs(vpeak/target - 1) <= 0.005
-    let reached = 1
-    break
-  end
-  if runs eq 4
-    break
-  end
-  let rnow = alpha*kc - beta*vpeak*kc*kc
-  if runs > 1
-    let gtank = (rnow - rlast)/(vpeak - vlast)
-  end
-  let sink = rnow - vpeak*gtank
-  let rlast = rnow
-  let vlast = vpeak
-  let kc = (alpha - sqrt(alpha*alpha - 4*beta*target*(target*gtank + sink)))/(2*beta*target)
-  alterparam kc = $&kc
+let load = v(loadset)
+foreach ktry 0.05 0.1 0.15 0.2 0.25 0.3
+  alterparam kc = $ktry
   reset
-end
-
-* find the strongest field the drive can give instead
-if reached eq 0
-  echo "target coil peak out of reach, sweeping the coupling"
-  foreach ktry 0.05 0.1 0.15 0.2 0.25 0.3
-    alterparam kc = $ktry
-    reset
-    save v(coil_a) v(coil_b)
-    tran 20n 1.1m 0 20n
-    let vab = v(coil_a) - v(coil_b)
-    meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
-    echo "coupling $ktry: coil peak $&vpeak V"
-    if vpeak > vbest
-      let vbest = vpeak
-      let kbest = $ktry
-    end
-  end
-  let kc = kbest
-  alterparam kc = $&kc
-  reset
-  save v(coil_a) v(coil_b) v(vrect) vsense#branch
+  save v(coil_a) v(coil_b)
   tran 20n 1.1m 0 20n
   let vab = v(coil_a) - v(coil_b)
   meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
+  echo "coupling $ktry: coil peak $&vpeak V"
+  if vpeak > vbest
+    let vbest = vpeak
+    let kbest = $ktry
+  end
 end
+
+* aim at the field level, or else at the strongest field
+* With the reservoir on the bridge the tank may never reach the level with the
+* fixed reader drive. The sink's first guess then puts the tank law's coupling
+* at the strongest one, so the first settle repeats that run.
+let cal_gtank = 11.8e-6
+if target < 0.99*vbest
+  let cal_aim = target
+  let cal_sink = 2*(load + 1)*1e-6
+else
+  echo "target coil peak out of reach, taking the strongest field"
+  let cal_aim = vbest
+  let cal_sink = alpha*kbest - vbest*(cal_gtank + beta*kbest*kbest)
+end
+set cal_step = 20n
+set cal_stop = 1.1m
+set cal_end = 1.1m
+set cal_saves = ( v(coil_a) v(coil_b) v(vrect) v(level) vsense#branch )
+.endc
+
+.include benches/coupling.ctl
+
+.control
+* settled peak
+let vab = v(coil_a) - v(coil_b)
+let settled = -1
+meas tran settled max vab from=1.0m to=1.1m > /dev/null
 
 * split the bridge current into its two directions
 let isense = vsense#branch
@@ -134,7 +105,7 @@ meas tran qforward integ iforward from=1.02m to=1.1m > /dev/null
 meas tran qreverse integ ireverse from=1.02m to=1.1m > /dev/null
 meas tran vrmax max v(vrect) from=1.02m to=1.1m > /dev/null
 meas tran vrmin min v(vrect) from=1.02m to=1.1m > /dev/null
-if qforward <= 0 or qreverse < 0 or vrmax < 0
+if settled < 0 or qforward <= 0 or qreverse < 0 or vrmax < 0
   echo "error: a measurement found no event"
   quit 1
 end
@@ -144,7 +115,7 @@ let qf = qforward/10*1e12
 let qr = qreverse/10*1e12
 let pct = 100*qreverse/qforward
 echo "kc = $&kc"
-echo "coil_peak_v = $&vpeak"
+echo "coil_peak_v = $&settled"
 echo "vrect_max_v = $&vrmax"
 echo "vrect_min_v = $&vrmin"
 echo "forward_charge_pc = $&qf"

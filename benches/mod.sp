@@ -1,15 +1,27 @@
 modulation depth and on-conductance with the analog front end
 
 .param coil_peak=3.5 load_ua=0 kc=0.035
-.param tmod=1.1m
+.param tmod=500u tend=1.2m
+.csparam tmod={tmod} tend={tend}
 .include spice/coil_model.spice
 .include spice/ratedcoil_frontend.spice
 
 * reader and coupled tag coil
 vdrive drive 0 sin(0 0.5 125k)
-xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p
+xcoil primed reader coil_a coil_b coil_model kc={kc} ctune=344p
 vlevel level 0 {coil_peak}
 vloadset loadset 0 {load_ua}
+
+* start both tanks at the aimed peak
+* At a whole carrier period the settled reader capacitor holds its peak voltage
+* and the tag coil its peak current, both negative, while the reader current and
+* the coil voltage pass close to zero. The two sources hold that state through the
+* operating point and fall to zero in 10 ns, so the front end starts biased, as
+* uic would not give. vrect starts at the coil peak less the rectifier's drop
+* and half the ripple, which grows with the load.
+vprime primed drive pwl(0 {-(0.5 - kc*coil_peak*sqrt(1/4.7))*785.4/52.36} 10n 0)
+iprime coil_a coil_b pwl(0 {coil_peak/(785398*4.7m)} 10n 0)
+.ic v(vrect)={coil_peak - 0.09 - 0.004*load_ua} v(vdd18)=1.8
 
 * analog front end, mod from the bench
 xdut coil_a coil_b vrect vdd18 vref mod clk_carrier 0 ratedcoil_analog
@@ -32,71 +44,26 @@ xprobe probea probeb copyr mod 0 modulator
 .control
 set num_threads=1
 
-* tank constants of the coil model, with the front end's own conductance and
-* current (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
+* aim at the field level, with the front end's own conductance and current
+* (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
 * first guess
-let beta = 1e-3/(4.7e-3*52.36)
-let alpha = sqrt(1/4.7)*0.5/52.36
-let gtank = 13.3e-6
-let runs = 0
-let miss = 1
-let target = 0
-let aim = 0
-let kc = 0
-let klast = 0
-let vpeak = 0
-let vlast = 0
-let knext = 0
-
-* aim 0.6% outside the middle of the field range, so that the 0.5% tolerance
-* never leaves a run inside the range's ends
 op
-let target = v(level)
-let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
-let sink = 2*(8.3 + 1.13*v(loadset))*1e-6
-let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
-alterparam kc = $&kc
-reset
+let cal_aim = v(level)
+let cal_sink = 2*(8.3 + 1.13*v(loadset))*1e-6
+let cal_gtank = 13.3e-6
+set cal_step = 100n
+set cal_stop = $&tmod
+set cal_end = $&tend
+set cal_saves = ( v(coil_a) v(coil_b) i(vsensea) i(vsenseb) )
+.endc
 
-* run from zero field and pause after the settle; when the settled peak misses,
-* correct the coupling and start again, else let the run go on
-* The first correction refits the sink to the tank law at the measured peak,
-* later ones are secant steps.
-while miss > 0.005
-  if runs > 4
-    echo "error: coupling calibration did not converge"
-    quit 1
-  end
-  let runs = runs + 1
-  save v(coil_a) v(coil_b) i(vsensea) i(vsenseb)
-  stop when time > 1.1m
-  tran 100n 2.2m 0 100n
-  let vab = v(coil_a) - v(coil_b)
-  let vpeak = -1
-  meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
-  if vpeak < 0
-    echo "error: no coil peak found"
-    quit 1
-  end
-  let miss = abs(vpeak/aim - 1)
-  echo "calibration run $&runs: kc = $&kc, coil peak $&vpeak V"
-  if miss > 0.005
-    if runs > 1
-      let knext = kc + (aim - vpeak)*(kc - klast)/(vpeak - vlast)
-    else
-      let sink = alpha*kc - vpeak*(gtank + beta*kc*kc)
-      let knext = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
-    end
-    let klast = kc
-    let vlast = vpeak
-    let kc = min(max(knext, 0.5*kc), 2*kc)
-    delete all
-    alterparam kc = $&kc
-    reset
-  end
-end
+.include benches/coupling.ctl
+
+.control
+* reflected conductance of the reader, k^2 Q1/(w L2)
+let reflected = 1e6*kc*kc*1e-3/(4.7e-3*52.36)
 echo "coupling_k = $&kc"
-delete all
+echo "reflected_us = $&reflected"
 resume
 
 * settled peaks before and after the switch, power over twelve whole cycles
@@ -104,10 +71,13 @@ let vab = v(coil_a) - v(coil_b)
 let unmodulated = -1
 let modulated = -1
 let modulator_power = -1
-meas tran unmodulated max vab from=1.0m to=1.1m > /dev/null
-meas tran modulated max vab from=2.1m to=2.2m > /dev/null
+let settle_from = tmod - 100u
+let mod_from = tend - 100u
+let power_from = tend - 96u
+meas tran unmodulated max vab from=$&settle_from to=$&tmod > /dev/null
+meas tran modulated max vab from=$&mod_from to=$&tend > /dev/null
 let power = v(coil_a)*i(vsensea) + v(coil_b)*i(vsenseb)
-meas tran modulator_power avg power from=2.104m to=2.2m > /dev/null
+meas tran modulator_power avg power from=$&power_from to=$&tend > /dev/null
 if unmodulated <= 0 or modulated <= 0 or modulator_power <= 0
   echo "error: a measurement found no event"
   quit 1

@@ -22,71 +22,23 @@ rdata data 0 1k
 .control
 set num_threads=1
 
-* tank constants of the coil model, with the front end's own conductance and
-* current (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
+* aim at the field level, with the front end's own conductance and current
+* (about 13.3 uS, and 8.3 uA plus 1.13 times the rail load, at tt) for the
 * first guess
-let beta = 1e-3/(4.7e-3*52.36)
-let alpha = sqrt(1/4.7)*0.5/52.36
-let gtank = 13.3e-6
-let runs = 0
-let miss = 1
-let target = 0
-let aim = 0
-let kc = 0
-let klast = 0
-let vpeak = 0
-let vlast = 0
-let knext = 0
-
-* aim 0.6% outside the middle of the field range, so that the 0.5% tolerance
-* never leaves a run inside the range's ends
 op
-let target = v(level)
-let aim = target*(1 + 0.006*(2*(target gt 4.25) - 1))
-let sink = 2*(8.3 + 1.13*v(loadset))*1e-6
-let kc = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
-alterparam kc = $&kc
-reset
+let cal_aim = v(level)
+let cal_sink = 2*(8.3 + 1.13*v(loadset))*1e-6
+let cal_gtank = 13.3e-6
+set cal_step = 100n
+set cal_stop = 1.1m
+set cal_end = 1.2m
+set cal_saves = ( v(coil_a) v(coil_b) v(vrect) v(xdut.xanalog.xrectifier.vbridge) @m.xdut.xanalog.xrectifier.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id] )
+.endc
 
-* run from zero field and pause after the settle; when the settled peak misses,
-* correct the coupling and start again, else let the run go on
-* The first correction refits the sink to the tank law at the measured peak,
-* later ones are secant steps.
-while miss > 0.005
-  if runs > 4
-    echo "error: coupling calibration did not converge"
-    quit 1
-  end
-  let runs = runs + 1
-  save v(coil_a) v(coil_b) v(vrect) v(xdut.xanalog.xrectifier.vbridge) @m.xdut.xanalog.xrectifier.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
-  stop when time > 1.1m
-  tran 100n 1.2m 0 100n
-  let vab = v(coil_a) - v(coil_b)
-  let vpeak = -1
-  meas tran vpeak max vab from=1.0m to=1.1m > /dev/null
-  if vpeak < 0
-    echo "error: no coil peak found"
-    quit 1
-  end
-  let miss = abs(vpeak/aim - 1)
-  echo "calibration run $&runs: kc = $&kc, coil peak $&vpeak V"
-  if miss > 0.005
-    if runs > 1
-      let knext = kc + (aim - vpeak)*(kc - klast)/(vpeak - vlast)
-    else
-      let sink = alpha*kc - vpeak*(gtank + beta*kc*kc)
-      let knext = (alpha - sqrt(alpha*alpha - 4*beta*aim*(aim*gtank + sink)))/(2*beta*aim)
-    end
-    let klast = kc
-    let vlast = vpeak
-    let kc = min(max(knext, 0.5*kc), 2*kc)
-    delete all
-    alterparam kc = $&kc
-    reset
-  end
-end
+.include benches/coupling.ctl
+
+.control
 echo "coupling_k = $&kc"
-delete all
 resume
 
 * settled peak and the mean current through the blocking switch over twelve whole cycles
