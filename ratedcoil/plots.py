@@ -25,10 +25,10 @@ def whole_run(path, output, title):
     keep = (time >= start) & (time <= stop)
 
     figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True)
-    axes[0].plot(centres * 1e3, envelope, color="tab:blue")
-    axes[0].set_ylabel("reader coil\namplitude (V)")
+    axes[0].plot(centres * 1e3, 100 * (envelope / envelope[centres < release].mean() - 1), color="tab:blue")
+    axes[0].set_ylabel("reader coil\namplitude (%)")
     axes[1].plot(centres * 1e3, coil, color="tab:green")
-    axes[1].set_ylabel("tag coil\npeak (V)")
+    axes[1].set_ylabel("tag coil\namplitude (V)")
     axes[2].plot(time[keep] * 1e3, column(table, "v(xdut.mod)")[keep], color="tab:red")
     axes[2].set_ylabel("mod (V)")
     axes[3].plot(time[keep] * 1e3, column(table, "v(vdd18)")[keep], color="tab:purple")

@@ -109,7 +109,8 @@ def main():
 
         values = whole_post.figures(settle, run, restart, devices, log_to=sys.stdout)
         whole_post.write_table(folder / "whole.dat", settle, run, restart, WAVES)
-        (folder / "settle.raw").unlink()
+        for raw in ("settle.raw", "run.raw"):
+            (folder / raw).unlink()
     except (BenchError, WaveformError, ValueError, OSError) as error:
         print(f"whole: {error}", file=sys.stderr)
         return 1

@@ -118,4 +118,4 @@ def write_table(path, settle, run, restart, names):
     time = columns[0][0]
     data = np.column_stack([time] + [values for _, values in columns])
     header = " ".join(["time", *names])
-    np.savetxt(path, data, fmt="%.9g", header=header, comments="")
+    np.savetxt(path, data, fmt=["%.15g"] + ["%.9g"] * len(names), header=header, comments="")
