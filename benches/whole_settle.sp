@@ -8,7 +8,8 @@ ratedcoil_frontend whole circuit, settle from zero field at the default toleranc
 * land inside the one-sided field rows by more than the 0.6% that the tight
 * tolerances settle above the defaults
 .csparam cal_aim = {coil_peak > 4.25 ? coil_peak*1.011 : coil_peak*0.989}
-.csparam cal_sink = {2*(8.3 + 1.13*load_ua)*1e-6}
+.param cal_quiescent_ua=8.3
+.csparam cal_sink = {2*(cal_quiescent_ua + 1.13*load_ua)*1e-6}
 
 .control
 set num_threads=1

@@ -146,23 +146,78 @@ Counter miscounted behind the comparator's clock
   path through one inverter is shorter than the edge). Synthesis now puts a
   sky130_fd_sc_hd clkbuf_2 on the carrier clock.
 
-Counter misses edges in the whole circuit (open)
+Counter misses edges at the default tolerances
   At ngspice's default tolerances, with a 100 ns step limit, the solver
-  crosses a whole clock edge in one step, and the flip-flops latch wrong
-  values, so the whole-circuit run sends the wrong pattern (tt, all four
-  conditions). With trtol=1 and reltol=1e-4 as a .options card the edges are
-  resolved, but a counter flip-flop still changed state a few nanoseconds
-  before a clock edge, with its clock and reset steady (shortened run at tt,
-  3.5 V and 20 uA): trapezoidal integration rang on its latch nodes during a
-  6 ns step. With Gear integration as well, the counter followed every edge in
-  that run and in a 400 us run of the clock comparator and logic alone (clock
-  bit after exactly 16 edges, mod after 32), and a higher Newton iteration
-  limit or Gear alone did not help. Those settings cost about 17 minutes of
-  processor time per simulated millisecond of the whole circuit, so one
-  whole-circuit run would take about an hour against the 10-minute budget,
-  and the CI run would pass its 120-minute limit. The whole-circuit bench
-  therefore runs at the default tolerances, and the main-function rows stay
-  open until the run is made fast enough at those settings.
+  crosses a whole clock edge of about 100 ps in one step, the latches' Newton
+  solve lands in the other stable state, and the flip-flops change state on
+  the wrong edge or with no edge at all. The whole-circuit run then sends
+  random half-bits. In ``make logic-count`` (clock comparator and logic,
+  580 us, reset released at 20 us, data held high, 70 carrier edges after the
+  release, so clk_bit must toggle 4 times and mod 3 times) the defaults gave 0
+  and 0 toggles at tt, ss and ff, because the counter's first bit fell back
+  between two clock edges. Every setting below counted right at all three
+  corners (processor time in seconds, on a loaded machine, about 10%):
+
+  ========================  =====  =====  =====
+  options                   tt     ss     ff
+  ========================  =====  =====  =====
+  chgtol=1e-16 trtol=1      102    104    94
+  chgtol=1e-17 trtol=1      127    145    121
+  chgtol=1e-16 trtol=0.5    126    136    115
+  chgtol=1e-17 trtol=0.5    166    165    140
+  ========================  =====  =====  =====
+
+  The short run cannot rank them, but in an earlier whole-circuit run at tt,
+  5.0 V and 0 uA ``chgtol=1e-16 trtol=1`` sent a wrong pattern, while
+  ``chgtol=1e-16 trtol=0.5`` and ``chgtol=1e-17 trtol=1`` sent it right at
+  that point and at 3.5 V and 20 uA. The judged run uses
+  ``chgtol=1e-16 trtol=0.5``, a factor of two in trtol past that boundary,
+  and ``make logic-count`` runs with the same options. The tighter
+  ``chgtol=1e-17 trtol=0.5`` counted right in all seven whole runs at tt
+  and slow_cold made with it, but its part after the restart took 25 to
+  28 minutes at tt and over 41 minutes at fast_hot, where the blocking
+  comparator chatters for about 200 ns in every carrier cycle, which would
+  take CI past its limit. Only
+  the part where the logic runs is simulated with them: the whole bench
+  settles from zero field at the defaults with rst_n low, and restarts from
+  that state (every node voltage and both coil currents) at the tight
+  tolerances. The bench reads mod half-bit by half-bit, so a miscounted edge
+  fails the run instead of passing by chance.
+
+Step at the restart
+  The first restart, 4 us before the release, put a step of about 0.03% on
+  the reader envelope while the solution moved from the default to the tight
+  tolerances (its time constant is the reader coil's, about 40 us). That step
+  fell inside the 256 us over which the envelope's scatter is read, and
+  raised the scatter to 0.037% (tt, 3.5 V, 20 uA), so the first bit's step of
+  0.358% missed its threshold of ten times the scatter. The restart is now at
+  0.72 ms, 124 us before the release.
+
+Drift of the envelope at the end of the settle
+  The field still settles when the pattern starts: at tt, 3.5 V and 0 uA the
+  reader envelope falls by about 0.018% from one half-bit to the next over the
+  last 256 us before the first bit. A scatter that took the largest
+  half-to-half difference held that drift, put the threshold at 0.23%, and
+  failed the first bit's step of 0.159%, which is small because the first '1'
+  rises from a settled field (whole bench, tt, schematic). The bench now takes
+  the mean of the half-to-half differences as the drift, subtracts it from
+  every bit's step, and sets the threshold at ten times their largest
+  deviation from it (0.055% there, against a first step of 0.142% less the
+  drift). Both figures are printed.
+
+Spikes in the settle at the default tolerances
+  The device-stress figure first read 5.4 V to 6.9 V on the blocking
+  comparator's hysteresis devices (xmhys, xmhsw) at tt, at one time point of
+  the settle each, followed by a few points of alternating sign: trapezoidal
+  ringing where the switch gate falls 3 V within one 100 ns step. In the part
+  at the tight tolerances the same devices stay below the bridge's 3.5 V to
+  5.1 V in every cycle. Gear integration or a damped trapezoid (xmu of 0.49)
+  in the settle removes the ringing but lowers the settled coil peak by 1.4%
+  and 5.4%, which the calibration cannot carry into the tight part. Device
+  voltages are therefore judged over the part at the tight tolerances, and
+  the rail's peak, which sits on its large capacitor, over the whole run from
+  zero field. Device voltages during start-up at the tight tolerances are not
+  judged yet, and are on the pending list.
 
 Testbenches
 -----------
@@ -170,7 +225,12 @@ Testbenches
 Coupling calibration
   One correction of the coupling by the tank law, with the tag's conductance
   taken as 11.8 uS, landed 3% to 13% low at 5.0 V, because the front end's own
-  loss grows with the field. The benches now start from a guess fitted to the
-  tt runs (13.3 uS and 7 uA), correct once by the tank law, then by secant
-  steps, and pause each run after the settle so that a missed run costs only
-  the settle.
+  loss grows with the field. A later version corrected once by the law and
+  then by secant steps, to within 0.5%, which can leave a run on the wrong
+  side of a one-sided field row, since the tight tolerances settle about 0.6%
+  above the defaults. The calibration, now one file (``benches/coupling.ctl``)
+  for every coil-driven bench, solves V (G + beta k^2) = c k - sink with the
+  reader's reflected conductance beta k^2 (beta = Q1/(w L2)), fits the sink
+  after the first settle and both c and the sink after later ones, and stops
+  within 0.3%. The whole bench aims 1.1% inside the field rows (3.4615 V,
+  5.055 V and 3.1648 V) and prints both settled peaks.

@@ -109,3 +109,152 @@ been run. Every run named here was made on the schematic through
      - The decoder compares the envelope at the ends of the two halves.
      - decoder tests (test_first_one_after_a_settled_field), run; whole bench
        bits_correct; the model's fall time is not built
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as netlists and waveforms, with short runs on a
+copy, and each finding below was reproduced before it was written. Cases
+FC4 to FC7, FC9, FC10 and CP3 are for the corner work that follows, and
+their last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - At ngspice's default tolerances the kit's flip-flops change state on
+       the wrong edges, so every whole-circuit figure of the first cut came
+       from random half-bits.
+     - fatal
+     - The part of the whole run where the logic runs uses
+       ``chgtol=1e-17 trtol=0.5``. The settle runs at the defaults with the
+       logic in reset and the run restarts from the settled state.
+     - ``make logic-count`` at tt, ss and ff (defaults 0 of 4 toggles, the
+       tight options 4 and 3), run; whole bench at every corner with the mod
+       check of FC2
+   * - FC2
+     - bits_correct was the sign of an envelope difference, so random
+       half-bits pass one run in sixteen.
+     - serious
+     - A bit counts only when mod, read half-bit by half-bit, sent it right
+       and its envelope step has the right sign beyond the threshold of FC3.
+       mod must stay low for the 32 edges after the release.
+     - decoder tests (wrong mod half-bit, early mod, a glitch inside a
+       half), run; whole bench bits_correct
+   * - FC3
+     - The envelope step inside a running pattern is 0.35% at 3.5 V and
+       20 uA, so a sign alone has no margin, and a larger k takes depth away.
+     - serious
+     - The reader drive stays at 0.5 V. A step must exceed ten times the
+       half-to-half scatter of the unmodulated envelope over the last 256 us
+       before the first bit.
+     - whole bench envelope_step_pct and envelope_scatter_pct, decoder tests
+       (a right sign under the threshold), run; the model's prediction is
+       not built yet
+   * - FC4
+     - At slow_cold, 5.0 V and 20 uA the rail reaches 1.960 V at start-up,
+       over the 1.95 V rating of the logic cells.
+     - serious
+     - A start-up limit on the regulator (corner work).
+     - whole bench rail_peak_v, run; startup bench not built yet
+   * - FC5
+     - The second-stage limiter passes 1.76 uA at slow_cold on the real bias,
+       so 24 uA collapses the rail at vrect 2.2 V.
+     - serious
+     - Matched lengths and a limit of twice the worst drive (corner work).
+     - psrr, loop and reg_dc on the real bias; not changed yet
+   * - FC6
+     - The block benches feed an ideal 0.5 uA where the reference gives
+       0.37 uA to 0.80 uA.
+     - serious
+     - Every block bench instantiates bias_reference (corner work).
+     - loop, psrr, reg_dc, rectifier, clock; not changed yet
+   * - FC7
+     - The clock bench drives the coil ends from behavioural sources and
+       never sees the bridge, the switch or the modulator.
+     - serious
+     - Rebuild it on the coil model and the analog IP (corner work).
+     - clock bench; not changed yet
+   * - FC8
+     - stress_margin_v bounded the spread of four nodes, not a device
+       voltage.
+     - moderate
+     - The margin is 5.5 V less the largest \|Vgs\|, \|Vgd\| or \|Vds\| of
+       every g5v0d10v5 device over the part at the tight tolerances, and
+       1.95 V less the rail's peak from zero field. The worst device is
+       named in the run log. Device voltages in the settle at the default
+       tolerances carry trapezoidal spikes and are not judged (pending).
+     - whole bench stress_margin_v, device_margin_v and rail_peak_v, run;
+       tests of the worst-device search in both orders, run
+   * - FC9
+     - The bias bench starts the core even with the kick device's gate on
+       vss, so the start-up branch is never shown necessary.
+     - serious
+     - Start from the zero-current state with vrect up (corner work).
+     - bias bench; not changed yet
+   * - FC10
+     - Halving the Miller capacitor moved the phase margin by one degree.
+     - moderate
+     - Plant the Miller current returned to a node tied to vrect (corner
+       work).
+     - [[fault]] on the rejection row; not built yet
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CP1
+     - A lower drive and a larger k put the reader's reflected conductance
+       k^2 Q1/(w L2) across the tank and take the depth below 15%.
+     - fatal
+     - The drive stays at 0.5 V. The modulator is sized for the tank and the
+       reflected conductance at the largest k (corner work).
+     - mod bench prints coupling_k and reflected_us, run; modulator sizing
+       not changed yet
+   * - CP2
+     - One correction of the affine law lands 3% off, and the defaults settle
+       0.6% below the tight options, so field_low can fail.
+     - serious
+     - One calibration file with the law V (G + beta k^2) = c k - sink, to
+       within 0.3%, aimed 1.1% inside the one-sided field rows. No tight
+       retry is made; a miss shows on field_low or field_high.
+     - whole bench coil_target_v, coupling_k, coil_peak_default_v and
+       coil_peak_v at every corner, run
+   * - CP3
+     - With a stronger second-stage limit the pass device tracks vrect before
+       the loop wakes, so a soft start of the reference alone cannot hold the
+       rail under 1.95 V.
+     - serious
+     - Hold the pass device off until the loop can run (corner work).
+     - startup bench; not built yet
+   * - CP4
+     - Fifteen tight whole runs and the rebuilt clock and mod benches put CI
+       at 55 to 70 minutes.
+     - serious
+     - The settle runs at the defaults and only the running part at the tight
+       options. The mod bench starts near its settled tank. Bench and CI
+       times are recorded in the README.
+     - CI time and the slow_cold whole run time in the README
+   * - CP5
+     - Data timed from the settle's end instead of the release is sampled a
+       bit early, and 1101 goes out as 1110.
+     - serious
+     - rst_n is released 32 carrier cycles before the 1.1 ms settle ends,
+       data changes at mid-bit counted from the release, the decoder times
+       its half-bits from clk_bit's edges with one cycle of lag for mod, and
+       the run stops two carrier cycles after the fourth bit.
+     - logic bench (mid-bit data), run; whole bench bits_correct

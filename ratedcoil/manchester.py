@@ -77,8 +77,8 @@ def mod_high_early(time, mod, release, first_boundary, level=0.9):
     return bool(np.any(mod[keep] >= level))
 
 
-def envelope_scatter(time, envelope, start, stop, bit_period, tail=0.2):
-    """Largest relative difference between end-of-half levels one half apart in a window."""
+def half_differences(time, envelope, start, stop, bit_period, tail=0.2):
+    """Relative differences between end-of-half levels one half apart, at every sample of a window."""
     half = bit_period / 2
     length = tail * half
     inside = time[(time >= start) & (time <= stop)]
@@ -87,12 +87,23 @@ def envelope_scatter(time, envelope, start, stop, bit_period, tail=0.2):
     ends = ends[(ends - length >= start) & (ends + half <= stop)]
     if len(ends) == 0:
         raise ValueError(f"the window from {start:g} s to {stop:g} s is too short for two levels one half apart")
-    worst = 0.0
+    differences = []
     for end in ends:
         first = end_level(time, envelope, end, length)
         second = end_level(time, envelope, end + half, length)
-        worst = max(worst, abs(first - second) / np.mean([first, second]))
-    return worst
+        differences.append((first - second) / np.mean([first, second]))
+    return np.array(differences)
+
+
+def envelope_scatter(time, envelope, start, stop, bit_period, tail=0.2):
+    """Drift and scatter of an unmodulated envelope from half to half.
+
+    The drift is the mean of the half-to-half differences, signed as a bit's
+    step, and the scatter is their largest deviation from it.
+    """
+    differences = half_differences(time, envelope, start, stop, bit_period, tail)
+    drift = float(np.mean(differences))
+    return drift, float(np.max(np.abs(differences - drift)))
 
 
 def bits_correct(pattern, mod_halves, steps, threshold, mod_early):

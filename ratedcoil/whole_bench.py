@@ -23,6 +23,9 @@ DUT_NETS = "coil_a coil_b vrect vdd18 vref data rst_n clk_carrier clk_bit 0".spl
 RESTART = 0.72e-3
 WAVES = ["v(coil_a)", "v(coil_b)", "v(reader)", "v(vrect)", "v(vdd18)", "v(clk_carrier)", "v(xdut.mod)",
          "v(rst_n)", "v(data)", "v(clk_bit)"]
+# first guess of the front end's current in the tank law, against temperature,
+# read from the calibrated settles at each corner
+QUIESCENT_UA = ([-40, 27, 85], [6.8, 8.35, 13.4])
 COIL_CURRENTS = {"il1": "i(l.xcoil.l1)", "il2": "i(l.xcoil.l2)"}
 DEVICE_NODE = re.compile(r"#[ds]?body\)$")
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -82,6 +85,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         coil_peak, load_ua = float(os.environ["SIGNOFF_COIL_PEAK"]), float(os.environ["SIGNOFF_LOAD_UA"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"whole: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
@@ -89,10 +93,11 @@ def main():
         print(f"whole: a condition is not a number ({error})", file=sys.stderr)
         return 1
     conditions = [f".param coil_peak={coil_peak:g} load_ua={load_ua:g}"]
+    guess = [f".param cal_quiescent_ua={np.interp(temperature, *QUIESCENT_UA):.3g}"]
 
     try:
         # settle from zero field at the default tolerances, logic in reset
-        log = simulate(folder, "settle", compose(SETTLE_DECK, header, cells, conditions))
+        log = simulate(folder, "settle", compose(SETTLE_DECK, header, cells, conditions + guess))
         coupling = logged(log, "coupling_k")
         settle = read_raw(folder / "settle.raw")
         restart, initial, currents = state_lines(settle, RESTART)

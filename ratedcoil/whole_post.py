@@ -80,20 +80,28 @@ def figures(settle, run, restart, devices, log_to=None):
     halves = manchester.mod_halves(time, mod, boundaries, PERIOD, guard=MOD_GUARD)
     early = manchester.mod_high_early(time, mod, release, first_bit)
 
-    # judge the reader-envelope steps against the unmodulated scatter
+    # judge the reader-envelope steps, less the settling drift, against the unmodulated scatter
+    # The field still settles when the pattern starts, so every half-to-half
+    # difference carries the same drift. It is taken out of each step, and the
+    # threshold stands on the spread about it.
     start = first_bit - SCATTER_WINDOW
     centres, envelope = measure.cycle_amplitudes(time, reader, CARRIER, start, end + PERIOD)
-    scatter = manchester.envelope_scatter(centres, envelope, start, first_bit, BIT_PERIOD)
-    steps = manchester.steps_at(centres, envelope, boundaries)
+    drift, scatter = manchester.envelope_scatter(centres, envelope, start, first_bit, BIT_PERIOD)
+    steps = [step - drift for step in manchester.steps_at(centres, envelope, boundaries)]
     correct = manchester.bits_correct(PATTERN, halves, steps, THRESHOLD_PER_SCATTER * scatter, early)
 
     # settled field, rail and rectified node while the logic runs
     _, settled = measure.window(time, coil, first_bit - 100e-6, first_bit)
     _, running = measure.window(time, rail, release, end)
-    volts, device, pair, when = device_stress([settle, run], devices)
+    # judge device voltages over the run at the tight tolerances alone
+    # At the default tolerances the settle's trapezoidal steps put one-point
+    # spikes of several volts on small nodes at fast gate edges. The rail, on
+    # its large capacitor, is free of them and is judged from zero field.
+    volts, device, pair, when = device_stress([run], devices)
+    when += restart
     rail_peak = rail.max()
     if log_to is not None:
-        print(f"whole: mod halves {halves}, early mod {early}, steps "
+        print(f"whole: mod halves {halves}, early mod {early}, steps less the drift of {100 * drift:.4f}% "
               f"{', '.join(f'{100 * step:.3f}%' for step in steps)}, scatter {100 * scatter:.4f}%", file=log_to)
         print(f"whole: worst device {device}, |v{pair}| {volts:.3f} V at {1e3 * when:.4f} ms", file=log_to)
     return {
@@ -105,6 +113,7 @@ def figures(settle, run, restart, devices, log_to=None):
         "vrect_min_v": measure.window(time, vrect, release, end)[1].min(),
         "bits_correct": correct,
         "envelope_step_pct": 100 * min(abs(step) for step in steps),
+        "envelope_drift_pct": 100 * drift,
         "envelope_scatter_pct": 100 * scatter,
         "edge_errors": measure.edge_errors(time, coil, clock, 0.9, release, end, CARRIER),
         "device_margin_v": DEVICE_RATING - volts,

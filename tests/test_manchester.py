@@ -155,17 +155,33 @@ def test_steps_count_with_the_right_sign_beyond_the_threshold(steps, expected):
     assert manchester.bits_correct(PATTERN, RIGHT_HALVES, steps, 0.01, False) == expected
 
 
-def test_scatter_of_a_known_ripple():
+def test_scatter_of_a_known_ripple_beside_a_drift():
     centres = (np.arange(400) + 0.5) * PERIOD
-    envelope = 1.0 + 0.001 * np.sin(2 * np.pi * centres / BIT)
-    assert manchester.envelope_scatter(centres, envelope, 0, centres[-1], BIT) == pytest.approx(0.002, rel=0.03)
+    ripple = 1.0 + 0.001 * np.sin(2 * np.pi * centres / BIT)
+    drift, scatter = manchester.envelope_scatter(centres, ripple, 0, centres[-1], BIT)
+    assert scatter == pytest.approx(0.002, rel=0.03)
+    assert abs(drift) < 1e-4
+    falling = ripple - 0.0005 * centres / (BIT / 2)
+    drift, scatter = manchester.envelope_scatter(centres, falling, 0, centres[-1], BIT)
+    assert drift == pytest.approx(0.0005, rel=0.05)
+    assert scatter == pytest.approx(0.002, rel=0.05)
 
 
-@pytest.mark.parametrize("levels", [[1.0, 1.004, 0.996], [0.996, 1.004, 1.0]])
-def test_scatter_takes_the_largest_difference_in_either_order(levels):
-    envelope = np.repeat(levels, 40)
+def test_a_steady_drift_has_no_scatter():
+    centres = (np.arange(200) + 0.5) * PERIOD
+    drift, scatter = manchester.envelope_scatter(centres, 1.0 + 0.0002 * centres / (BIT / 2), 0, centres[-1], BIT)
+    assert drift == pytest.approx(-0.0002, rel=0.01)
+    assert scatter < 1e-6
+
+
+@pytest.mark.parametrize("first, second", [(0.004, -0.002), (-0.002, 0.004)])
+def test_scatter_takes_the_largest_deviation_in_either_order(first, second):
+    envelope = np.ones(160)
+    envelope[30:38] += first
+    envelope[110:118] += second
     centres = (np.arange(len(envelope)) + 0.5) * PERIOD
-    assert manchester.envelope_scatter(centres, envelope, 0, centres[-1], BIT) == pytest.approx(0.008, rel=1e-6)
+    _, scatter = manchester.envelope_scatter(centres, envelope, 0, centres[-1], BIT)
+    assert scatter == pytest.approx(0.004, rel=0.05)
 
 
 def test_scatter_needs_a_window_longer_than_a_half():

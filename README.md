@@ -50,34 +50,31 @@ pending list in `signoff/pending`.
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | logic bench (Icarus) |
 
 The whole circuit (coil model, five analog blocks and the logic as kit-cell
-transistors, from zero field) was run in the CI rehearsal of this revision
-(`signoff run signoff/frontend.toml`, default ngspice tolerances). At tt:
+transistors, from zero field, mod checked half-bit by half-bit) was run with
+`signoff sim signoff/frontend.toml whole --corner tt,slow_cold,fast_hot`,
+with `chgtol=1e-17 trtol=0.5` after the restart (the bench now uses
+`chgtol=1e-16 trtol=0.5`, see the design notes). Figures from the schematic:
 
-| condition | coil peak | rail min to max | ripple | vrect min | bits | clock edge errors | stress margin |
+| corner, condition | coil peak | rail min to max | ripple | rail peak from zero field | vrect min | bits | smallest step, scatter |
 |---|---|---|---|---|---|---|---|
-| 3.5 V, 0 uA | 3.468 V | 1.763 V to 1.829 V | 65.1 mV | 3.02 V | 3 of 4 | 0 | 0.081 V |
-| 3.5 V, 20 uA | 3.482 V | 1.749 V to 1.845 V | 96.0 mV | 2.80 V | 4 of 4 | 0 | 0.077 V |
-| 5.0 V, 0 uA | 5.010 V | 1.710 V to 1.874 V | 163.8 mV | 4.06 V | 3 of 4 | 0 | 0.052 V |
-| 5.0 V, 20 uA | 5.035 V | 1.758 V to 1.832 V | 73.5 mV | 4.10 V | 1 of 4 | 0 | 0.070 V |
+| tt, 3.5 V, 0 uA | 3.468 V | 1.798 V to 1.802 V | 3.75 mV | 1.868 V | 2.68 V | 4 of 4 | 0.142%, 0.0055% |
+| tt, 3.5 V, 20 uA | 3.476 V | 1.797 V to 1.803 V | 6.44 mV | 1.871 V | 2.63 V | 4 of 4 | 0.338%, 0.0079% |
+| tt, 5.0 V, 0 uA | 5.111 V | 1.799 V to 1.802 V | 3.63 mV | 1.901 V | 3.80 V | 4 of 4 | 0.480%, 0.0147% |
+| tt, 5.0 V, 20 uA | 5.123 V | 1.797 V to 1.803 V | 5.76 mV | 1.882 V | 3.83 V | 4 of 4 | 1.142%, 0.0491% |
+| slow_cold, 3.5 V, 0 uA | 3.463 V | 1.799 V to 1.801 V | 2.87 mV | 1.863 V | 2.72 V | 0 of 4 | 0.133%, 0.169% |
+| slow_cold, 3.5 V, 20 uA | 3.468 V | 1.797 V to 1.803 V | 5.56 mV | 1.881 V | 2.58 V | 4 of 4 | 0.280%, 0.0063% |
+| slow_cold, 5.0 V, 0 uA | 5.081 V | 1.799 V to 1.802 V | 2.93 mV | 1.873 V | 3.71 V | 4 of 4 | 0.307%, 0.0238% |
+| slow_cold, 5.0 V, 20 uA | 5.083 V | 1.798 V to 1.803 V | 5.05 mV | 1.963 V | 3.72 V | 4 of 4 | 0.850%, 0.0139% |
 
-The pattern is not sent correctly yet, so the main-function and ripple rows
-are open; the four bits at 3.5 V and 20 uA are decoded by chance, as the plot
-of that run shows (`doc/plots/whole_tt_3p5V_20uA.png`, drawn by
-`python3 -m ratedcoil.plots` from the run's waveform file). At these tolerances the transistor-level counter misses or doubles
-some clock edges, and the modulator then switches at random, which is also
-what moves the rail. With Gear integration and tight tolerances the counter
-followed every edge in a shortened whole-circuit run, and a tt run at 5.0 V
-and 0 uA with tight tolerances (trapezoidal) sent all four bits with 3.6 mV
-of rail ripple, but those settings take about an hour per run; the design
-notes give the details.
-
-One whole run at slow_cold (3.5 V, 0 uA) took 7 minutes of wall time on one
-ngspice thread, on the 8-core CI machine loaded with seven other runs, with
-three settles of 1.1 ms before the measured run. The plan's budget is 10
-minutes. The CI rehearsal of this revision took 49 minutes on 8 cores, over the
-30-minute aim, because the fifteen whole-circuit runs (four conditions at
-three corners and the stretch point) each take 5 to 25 minutes, the fast_hot
-runs longest because their coupling needs three or four settles.
+In every run mod followed the pattern in every half-bit and no carrier
+cycle missed its clock edge. At slow_cold, 3.5 V and 0 uA the front end
+stalls in dropout near a 1.74 V coil peak until 0.66 ms, so the field is
+still rising when the pattern starts and no step clears ten times the
+envelope's scatter. At slow_cold, 5.0 V and 20 uA the rail overshoots the
+logic cells' 1.95 V at start-up. Both are on the pending list. The plot of
+the tt run at 3.5 V and 20 uA (`doc/plots/whole_tt_3p5V_20uA.png`, drawn by
+`python3 -m ratedcoil.plots` from the run's whole.dat) shows the reader
+envelope's step, the coil, mod and the rail.
 
 ## Running it
 
@@ -89,17 +86,61 @@ judges the benches against the specification's limits. Only a last line of
 every failing item is on the pending list in `signoff/pending`.
 
 Run the whole circuit at the typical corner (netlists, logic synthesis, then
-the whole-circuit bench through `signoff sim`):
+the whole-circuit bench at its five tt points through `signoff sim`, about
+25 minutes on five cores):
 
     make whole
 
-Run the tests of the measurement code and the logic testbench:
+Run the tests of the measurement code:
 
     make test
+
+Two shorter checks are make targets too. `make logic-bench` runs the logic's
+self-checking testbench in Icarus. `make logic-count` runs the clock
+comparator and the logic at transistor level for 580 us with the whole
+run's solver options and fails unless clk_bit toggles 4 times and mod 3
+times (CORNER, TEMP and SOLVER select the corner, temperature and options).
 
 CI (`.ci/run`) installs the packages, builds everything from source, runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`.
+
+## Whole-circuit testbench
+
+The whole bench simulates the coil model, the five analog blocks and the
+logic as kit-cell transistors from zero field, in two ngspice runs that
+`python3 -m ratedcoil.whole_bench` makes for each point.
+
+1. `benches/whole_settle.sp` settles the field at ngspice's default
+   tolerances with rst_n held low, and calibrates the coupling with
+   `benches/coupling.ctl` until the settled coil peak lands within 0.3% of
+   its aim (1.1% inside the field row).
+2. `benches/whole_run.sp` restarts from the settled state at 0.72 ms (every
+   node voltage and both coil currents) with `chgtol=1e-17 trtol=0.5`,
+   releases rst_n at 0.844 ms, 32 carrier cycles before the 1.1 ms settle
+   ends, sends 1101 with the data pin changing at mid-bit, and stops two
+   carrier cycles after the fourth bit.
+
+At the default tolerances the kit's flip-flops change state on the wrong
+edges, so the pattern is only decided at the tight options (see the design
+notes). A bit counts in bits_correct only when mod, read half-bit by
+half-bit between clk_bit's edges with one carrier cycle of lag, sent it,
+mod stayed low for the 32 edges after the release, and the reader-envelope
+step, less the settling drift, has the right sign and exceeds ten times the
+envelope's half-to-half scatter over the last 256 us before the first bit.
+
+| figure | meaning |
+|---|---|
+| coil_target_v, coupling_k, coil_peak_default_v | field level asked for, calibrated coupling, settled peak at the default tolerances |
+| coil_peak_v | settled unmodulated coil peak at the tight tolerances, over the 100 us before the first bit |
+| rail_min_v, rail_max_v, ripple_mv | rail from the release to the end of the fourth bit |
+| rail_peak_v | rail's peak from zero field |
+| vrect_min_v | rectified node from the release to the end |
+| bits_correct | bits of 1101 counted as above |
+| envelope_step_pct, envelope_drift_pct, envelope_scatter_pct | smallest bit step less the drift, the drift, the scatter |
+| edge_errors | carrier cycles without exactly one clock edge after the release |
+| device_margin_v | 5.5 V less the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any g5v0d10v5 device at the tight tolerances (the device is named in the run's command.log) |
+| stress_margin_v | the smaller of device_margin_v and 1.95 V less rail_peak_v |
 
 ## Ports
 
