@@ -54,7 +54,7 @@ reset
 * The first correction fits the sink with the fixture's c, later ones fit
 * both c and the sink to the last two settles.
 while cal_miss > 0.003
-  if cal_runs > 4
+  if cal_runs > 7
     echo "error: coupling calibration did not converge"
     quit 1
   end

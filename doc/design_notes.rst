@@ -32,7 +32,7 @@ Rectifier
 Bare bridge into the reservoir
   The cross-coupled bridge was run once without the blocking switch, straight
   into the 600 pF reservoir, at tt with 45 uA (``benches/bridge_only.sp``, run
-  by hand with plain ngspice). With the fixed 0.5 V reader drive the coil
+  once with plain ngspice, outside signoff). With the fixed 0.5 V reader drive the coil
   never reached 3.5 V: the best was a 2.50 V peak at a coupling of 0.15, where
   the bridge moved 1463 pC forward and 1103 pC back each cycle (75%), and vrect
   swung from 1.39 V to 2.47 V. The PMOS facing the high coil end conducts for
@@ -173,16 +173,16 @@ Counter misses edges at the default tolerances
   that point and at 3.5 V and 20 uA. The judged run uses
   ``chgtol=1e-16 trtol=0.5``, a factor of two in trtol past that boundary,
   and ``make logic-count`` runs with the same options. The tighter
-  ``chgtol=1e-17 trtol=0.5`` counted right in all seven whole runs at tt
-  and slow_cold made with it, but its part after the restart took 25 to
-  28 minutes at tt and over 41 minutes at fast_hot, where the blocking
+  ``chgtol=1e-17 trtol=0.5`` sent mod right in all ten whole runs made with
+  it at tt and slow_cold (``signoff sim`` of the whole bench, stretch point
+  included), but its part after the restart took 23 to 28 minutes there and
+  had not ended after 57 minutes at fast_hot, where the blocking
   comparator chatters for about 200 ns in every carrier cycle, which would
-  take CI past its limit. Only
-  the part where the logic runs is simulated with them: the whole bench
-  settles from zero field at the defaults with rst_n low, and restarts from
-  that state (every node voltage and both coil currents) at the tight
-  tolerances. The bench reads mod half-bit by half-bit, so a miscounted edge
-  fails the run instead of passing by chance.
+  take CI past its limit. Only the part where the logic runs is simulated
+  with them: the whole bench settles from zero field at the defaults with
+  rst_n low, and restarts from that state (every node voltage and both coil
+  currents) at the tight tolerances. The bench reads mod half-bit by
+  half-bit, so a miscounted edge fails the run instead of passing by chance.
 
 Step at the restart
   The first restart, 4 us before the release, put a step of about 0.03% on
@@ -202,8 +202,8 @@ Drift of the envelope at the end of the settle
   rises from a settled field (whole bench, tt, schematic). The bench now takes
   the mean of the half-to-half differences as the drift, subtracts it from
   every bit's step, and sets the threshold at ten times their largest
-  deviation from it (0.055% there, against a first step of 0.142% less the
-  drift). Both figures are printed.
+  deviation from it (0.055% there, against a first step of 0.142% once the
+  drift is taken out). Both figures are printed.
 
 Spikes in the settle at the default tolerances
   The device-stress figure first read 5.4 V to 6.9 V on the blocking
@@ -234,3 +234,18 @@ Coupling calibration
   after the first settle and both c and the sink after later ones, and stops
   within 0.3%. The whole bench aims 1.1% inside the field rows (3.4615 V,
   5.055 V and 3.1648 V) and prints both settled peaks.
+
+Calibration at 5.0 V
+  In the CI rehearsal, tt at 5.0 V and 20 uA needed five settles, then the
+  most that the loop allowed, because at 5 V the settled peak at the default
+  tolerances moves by about 0.3% from one settle to the next (the blocking
+  comparator switches a varying number of times), as much as the
+  calibration's own tolerance, and the two-point fit then steps by as much
+  as that scatter. The first guess of the front end's current also came from
+  tt alone, so the 5.0 V points at slow_cold and fast_hot missed by 4% to 6%
+  on their first settle, which cost two more settles of up to 7 minutes
+  each. The loop now allows eight settles, and the whole bench takes its
+  first guess from the currents that the calibration found at each corner
+  and field end. At fast_hot, 5.0 V and 0 uA the first settle then landed at
+  5.056 V against an aim of 5.055 V (the settle deck alone in ngspice, outside
+  signoff).

@@ -29,7 +29,7 @@ been run. Every run named here was made on the schematic through
        switch passes charge to the reservoir only while vbridge is above
        vrect, and its well diode charges vrect at start-up.
      - rectifier bench (drop, reverse charge), run at all corners;
-       bridge_only deck, run once by hand at tt; whole bench vrect_min_v
+       bridge_only deck, run once outside signoff at tt; whole bench vrect_min_v
    * - DR2
      - At the weak field with 20 uA, a modulated half-bit leaves a vrect trough
        below what the regulator needs, because the headroom line left out the
@@ -137,7 +137,7 @@ their last column says so.
        logic in reset and the run restarts from the settled state.
      - ``make logic-count`` at tt, ss and ff (defaults 0 of 4 toggles, the
        tight options 4 and 3), run; whole bench at every corner with the mod
-       check of FC2
+       check of FC2, run (mod right in all fifteen runs)
    * - FC2
      - bits_correct was the sign of an envelope difference, so random
        half-bits pass one run in sixteen.
@@ -146,7 +146,7 @@ their last column says so.
        and its envelope step has the right sign beyond the threshold of FC3.
        mod must stay low for the 32 edges after the release.
      - decoder tests (wrong mod half-bit, early mod, a glitch inside a
-       half), run; whole bench bits_correct
+       half), run; whole bench bits_correct, run at every corner
    * - FC3
      - The envelope step inside a running pattern is 0.35% at 3.5 V and
        20 uA, so a sign alone has no margin, and a larger k takes depth away.
@@ -154,15 +154,16 @@ their last column says so.
      - The reader drive stays at 0.5 V. A step must exceed ten times the
        half-to-half scatter of the unmodulated envelope over the last 256 us
        before the first bit.
-     - whole bench envelope_step_pct and envelope_scatter_pct, decoder tests
-       (a right sign under the threshold), run; the model's prediction is
-       not built yet
+     - whole bench envelope_step_pct, envelope_drift_pct and
+       envelope_scatter_pct at every corner, decoder tests (a right sign
+       under the threshold), run; the model's prediction is not built yet
    * - FC4
      - At slow_cold, 5.0 V and 20 uA the rail reaches 1.960 V at start-up,
        over the 1.95 V rating of the logic cells.
      - serious
      - A start-up limit on the regulator (corner work).
-     - whole bench rail_peak_v, run; startup bench not built yet
+     - whole bench rail_peak_v, run (1.963 V at slow_cold, 5.0 V and
+       20 uA, pending); startup bench not built yet
    * - FC5
      - The second-stage limiter passes 1.76 uA at slow_cold on the real bias,
        so 24 uA collapses the rail at vrect 2.2 V.
@@ -233,7 +234,7 @@ Review of the changed plan
        within 0.3%, aimed 1.1% inside the one-sided field rows. No tight
        retry is made; a miss shows on field_low or field_high.
      - whole bench coil_target_v, coupling_k, coil_peak_default_v and
-       coil_peak_v at every corner, run
+       coil_peak_v at every corner, run (field_low and field_high met)
    * - CP3
      - With a stronger second-stage limit the pass device tracks vrect before
        the loop wakes, so a soft start of the reference alone cannot hold the
@@ -248,7 +249,8 @@ Review of the changed plan
      - The settle runs at the defaults and only the running part at the tight
        options. The mod bench starts near its settled tank. Bench and CI
        times are recorded in the README.
-     - CI time and the slow_cold whole run time in the README
+     - CI time (83 minutes) and the slow_cold whole run time (25 minutes)
+       in the README, run
    * - CP5
      - Data timed from the settle's end instead of the release is sampled a
        bit early, and 1101 goes out as 1110.

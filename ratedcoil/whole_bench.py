@@ -23,9 +23,12 @@ DUT_NETS = "coil_a coil_b vrect vdd18 vref data rst_n clk_carrier clk_bit 0".spl
 RESTART = 0.72e-3
 WAVES = ["v(coil_a)", "v(coil_b)", "v(reader)", "v(vrect)", "v(vdd18)", "v(clk_carrier)", "v(xdut.mod)",
          "v(rst_n)", "v(data)", "v(clk_bit)"]
-# first guess of the front end's current in the tank law, against temperature,
-# read from the calibrated settles at each corner
-QUIESCENT_UA = ([-40, 27, 85], [6.8, 8.35, 13.4])
+# first guess of the front end's current in the tank law at a 3.5 V coil peak,
+# and its change up to 5.0 V, against temperature, read from the calibrated
+# settles at each corner
+GUESS_TEMPERATURES = [-40, 27, 85]
+GUESS_CURRENT_UA = [6.8, 8.35, 13.4]
+GUESS_RISE_UA = [-1.5, 0.0, 3.4]
 COIL_CURRENTS = {"il1": "i(l.xcoil.l1)", "il2": "i(l.xcoil.l2)"}
 DEVICE_NODE = re.compile(r"#[ds]?body\)$")
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -68,6 +71,12 @@ def logged(text, name):
     return float(values[-1])
 
 
+def first_guess_ua(coil_peak, temperature):
+    """The front end's current that the calibration's first settle assumes, in uA."""
+    current = np.interp(temperature, GUESS_TEMPERATURES, GUESS_CURRENT_UA)
+    return current + (coil_peak - 3.5) / 1.5 * np.interp(temperature, GUESS_TEMPERATURES, GUESS_RISE_UA)
+
+
 def state_lines(settle, restart):
     """.ic lines and inductor currents of the settled state at the last point at or before restart."""
     time = settle["time"]
@@ -93,7 +102,7 @@ def main():
         print(f"whole: a condition is not a number ({error})", file=sys.stderr)
         return 1
     conditions = [f".param coil_peak={coil_peak:g} load_ua={load_ua:g}"]
-    guess = [f".param cal_quiescent_ua={np.interp(temperature, *QUIESCENT_UA):.3g}"]
+    guess = [f".param cal_quiescent_ua={first_guess_ua(coil_peak, temperature):.3g}"]
 
     try:
         # settle from zero field at the default tolerances, logic in reset

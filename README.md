@@ -26,55 +26,76 @@ the data as load modulation on its own coil.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists, no layout yet),
-simulated in ngspice through `signoff sim signoff/frontend.toml BENCH` at the
-corners named; "all corners" means tt (27 C), slow_cold (ss, -40 C, R and C
-high) and fast_hot (ff, 85 C, R and C low). Rows that are not met are on the
-pending list in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists, no layout yet)
+in the CI rehearsal of this revision (`signoff run signoff/frontend.toml` on a
+clean clone, through `.ci/run`); "all corners" means tt (27 C), slow_cold
+(ss, -40 C, R and C high) and fast_hot (ff, 85 C, R and C low). Rows that are
+not met are on the pending list in `signoff/pending`.
 
-| figure | limit | result | run |
+| figure | limit | result | bench |
 |---|---|---|---|
-| settled modulation depth | 15% to 30% | 18.4% to 23.5% at tt, 20.3% to 26.3% at slow_cold, 13.4% to 18.4% at fast_hot (not met) | mod bench, all corners, 3.5 and 5.0 V, 0 and 20 uA |
-| modulator on-conductance | | 3.5 to 3.7 uS at 3.5 V, 4.8 to 5.1 uS at 5.0 V (tt) | mod bench, tt |
-| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 26.4 dB at tt, 28.0 dB at slow_cold, 24.6 dB at fast_hot (not met), worst at vrect 2.0 V and 20 uA | psrr bench, all corners |
-| rejection at 3 kHz | | 52.9 dB or more | psrr bench, all corners |
-| regulator phase margin | at least 45 degrees | 64 degrees or more | loop bench, all corners, vrect 2.0 and 5.0 V, 0 and 20 uA |
-| regulator gain margin | at least 10 dB | 15.1 dB or more | loop bench, all corners |
-| rail over mismatch | 1.71 V to 1.89 V | 1.789 V to 1.812 V | reg_dc bench, tt, 30 samples |
-| quiescent current from vrect, logic idle | at most 20 uA | 11.2 uA at 3.5 V, 12.3 uA at 5.0 V | quiescent bench, tt |
-| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.03 V to 0.07 V | rectifier bench, all corners, 2.8 and 5.0 V |
-| rectifier reverse charge | at most 5% (own row) | 0.26% or less | rectifier bench, all corners |
-| bias start-up ratio | 0.9 to 1.1 | 0.9998 to 1.0000 | bias bench, all corners, 10 us and 1 ms ramps |
-| clock edges over mismatch | 0 missing or extra | 0 | clock bench (block level), tt, 10 samples at 3.5 and 5.0 V |
-| clock hysteresis | 50 to 100 mV (plan) | 68.5 mV to 81.2 mV | clock bench, tt, mismatch |
-| logic testbench failures and unknown outputs | 0 | 0 and 0 | logic bench (Icarus) |
+| settled modulation depth | 15% to 30% | 18.5% to 23.7% at tt, 21.4% to 26.4% at slow_cold, 13.6% to 18.5% at fast_hot (not met at 3.5 V and 20 uA) | mod, all corners, 3.5 and 5.0 V, 0 and 20 uA |
+| modulator on-conductance | | 3.4 to 4.2 uS at 3.5 V, 4.7 to 5.4 uS at 5.0 V | mod, all corners |
+| reader's reflected conductance | | 0.8 to 3.6 uS at 3.5 V, 1.5 to 6.7 uS at 5.0 V | mod, all corners |
+| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 26.4 dB at tt, 28.0 dB at slow_cold, 24.6 dB at fast_hot (not met), worst at vrect 2.0 V and 20 uA | psrr, all corners (ideal 0.5 uA bias) |
+| rejection at 3 kHz | | 52.9 dB or more | psrr, all corners |
+| regulator phase margin | at least 45 degrees | 64.2 degrees or more | loop, all corners, vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator gain margin | at least 10 dB | 15.1 dB or more | loop, all corners |
+| rail over mismatch | 1.71 V to 1.89 V | 1.789 V to 1.812 V | reg_dc, tt, 30 samples |
+| quiescent current from vrect, logic idle | at most 20 uA | 11.1 uA at 3.5 V, 12.5 uA at 5.0 V | quiescent, tt |
+| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.026 V to 0.066 V | rectifier, all corners, 2.8 and 5.0 V |
+| rectifier reverse charge | at most 5% (own row) | 0.26% or less | rectifier, all corners |
+| bias start-up ratio | 0.9 to 1.1 | 0.9998 to 1.0000 | bias, all corners, 10 us and 1 ms ramps |
+| clock edges over mismatch | 0 missing or extra | 0 in every sample | clock (block level), tt, 10 samples at 3.5 and 5.0 V |
+| logic testbench failures and unknown outputs | 0 | 0 and 0 | logic (Icarus) |
 
 The whole circuit (coil model, five analog blocks and the logic as kit-cell
-transistors, from zero field, mod checked half-bit by half-bit) was run with
-`signoff sim signoff/frontend.toml whole --corner tt,slow_cold,fast_hot`,
-with `chgtol=1e-17 trtol=0.5` after the restart (the bench now uses
-`chgtol=1e-16 trtol=0.5`, see the design notes). Figures from the schematic:
+transistors, from zero field) in the same run, with mod checked half-bit by
+half-bit in every run. The step column gives the smallest bit step less the
+drift, the drift and the scatter; a bit counts when its step exceeds ten
+times the scatter. The device margin is 5.5 V less the largest terminal
+voltage of any g5v0d10v5 device after the restart, and the stress margin
+also holds 1.95 V less the rail's peak:
 
-| corner, condition | coil peak | rail min to max | ripple | rail peak from zero field | vrect min | bits | smallest step, scatter |
-|---|---|---|---|---|---|---|---|
-| tt, 3.5 V, 0 uA | 3.468 V | 1.798 V to 1.802 V | 3.75 mV | 1.868 V | 2.68 V | 4 of 4 | 0.142%, 0.0055% |
-| tt, 3.5 V, 20 uA | 3.476 V | 1.797 V to 1.803 V | 6.44 mV | 1.871 V | 2.63 V | 4 of 4 | 0.338%, 0.0079% |
-| tt, 5.0 V, 0 uA | 5.111 V | 1.799 V to 1.802 V | 3.63 mV | 1.901 V | 3.80 V | 4 of 4 | 0.480%, 0.0147% |
-| tt, 5.0 V, 20 uA | 5.123 V | 1.797 V to 1.803 V | 5.76 mV | 1.882 V | 3.83 V | 4 of 4 | 1.142%, 0.0491% |
-| slow_cold, 3.5 V, 0 uA | 3.463 V | 1.799 V to 1.801 V | 2.87 mV | 1.863 V | 2.72 V | 0 of 4 | 0.133%, 0.169% |
-| slow_cold, 3.5 V, 20 uA | 3.468 V | 1.797 V to 1.803 V | 5.56 mV | 1.881 V | 2.58 V | 4 of 4 | 0.280%, 0.0063% |
-| slow_cold, 5.0 V, 0 uA | 5.081 V | 1.799 V to 1.802 V | 2.93 mV | 1.873 V | 3.71 V | 4 of 4 | 0.307%, 0.0238% |
-| slow_cold, 5.0 V, 20 uA | 5.083 V | 1.798 V to 1.803 V | 5.05 mV | 1.963 V | 3.72 V | 4 of 4 | 0.850%, 0.0139% |
+| corner, condition | coil peak | rail min to max | ripple | rail peak | vrect min | bits | step, drift, scatter | device margin | stress margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 3.2 V, 20 uA | 3.181 V | 1.797 V to 1.803 V | 6.67 mV | 1.870 V | 2.44 V | 4 of 4 | 0.254%, 0.0172%, 0.0069% | 2.32 V | 0.080 V |
+| tt, 3.5 V, 0 uA | 3.475 V | 1.798 V to 1.802 V | 3.75 mV | 1.871 V | 2.68 V | 4 of 4 | 0.145%, 0.0152%, 0.0045% | 1.97 V | 0.079 V |
+| tt, 3.5 V, 20 uA | 3.480 V | 1.797 V to 1.803 V | 6.44 mV | 1.872 V | 2.63 V | 4 of 4 | 0.341%, 0.0171%, 0.0076% | 2.02 V | 0.078 V |
+| tt, 5.0 V, 0 uA | 5.117 V | 1.799 V to 1.802 V | 3.63 mV | 1.901 V | 3.80 V | 4 of 4 | 0.478%, 0.0415%, 0.0163% | 0.38 V | 0.049 V |
+| tt, 5.0 V, 20 uA | 5.139 V | 1.797 V to 1.803 V | 5.75 mV | 1.882 V | 3.85 V | 4 of 4 | 1.161%, 0.0751%, 0.0449% | 0.36 V | 0.068 V |
+| slow_cold, 3.2 V, 20 uA | 3.169 V | 1.797 V to 1.803 V | 6.01 mV | 1.866 V | 2.39 V | 4 of 4 | 0.220%, 0.0130%, 0.0046% | 2.25 V | 0.084 V |
+| slow_cold, 3.5 V, 0 uA | 3.460 V | 1.798 V to 1.801 V | 2.87 mV | 1.866 V | 2.72 V | 0 of 4 | 0.138%, 0.5300%, 0.1699% | 1.89 V | 0.084 V |
+| slow_cold, 3.5 V, 20 uA | 3.468 V | 1.797 V to 1.803 V | 5.56 mV | 1.881 V | 2.57 V | 4 of 4 | 0.281%, 0.0157%, 0.0060% | 1.94 V | 0.069 V |
+| slow_cold, 5.0 V, 0 uA | 5.081 V | 1.799 V to 1.802 V | 2.93 mV | 1.873 V | 3.71 V | 4 of 4 | 0.307%, 0.0649%, 0.0241% | 0.37 V | 0.077 V |
+| slow_cold, 5.0 V, 20 uA | 5.083 V | 1.798 V to 1.803 V | 5.05 mV | 1.963 V | 3.72 V | 4 of 4 | 0.851%, 0.0313%, 0.0143% | 0.34 V | -0.013 V |
+| fast_hot, 3.2 V, 20 uA | 3.186 V | 1.796 V to 1.805 V | 8.80 mV | 1.889 V | 2.48 V | 4 of 4 | 0.365%, 0.0122%, 0.0079% | 2.31 V | 0.061 V |
+| fast_hot, 3.5 V, 0 uA | 3.475 V | 1.798 V to 1.803 V | 5.40 mV | 1.879 V | 2.77 V | 4 of 4 | 0.245%, 0.0062%, 0.0025% | 2.02 V | 0.071 V |
+| fast_hot, 3.5 V, 20 uA | 3.472 V | 1.796 V to 1.805 V | 8.49 mV | 1.897 V | 2.70 V | 4 of 4 | 0.509%, 0.0094%, 0.0060% | 2.03 V | 0.053 V |
+| fast_hot, 5.0 V, 0 uA | 5.071 V | 1.798 V to 1.804 V | 5.35 mV | 1.906 V | 3.97 V | 4 of 4 | 0.863%, 0.0083%, 0.0048% | 0.43 V | 0.044 V |
+| fast_hot, 5.0 V, 20 uA | 5.072 V | 1.797 V to 1.804 V | 7.67 mV | 1.920 V | 3.95 V | 4 of 4 | 1.844%, 0.0128%, 0.0128% | 0.43 V | 0.030 V |
 
-In every run mod followed the pattern in every half-bit and no carrier
-cycle missed its clock edge. At slow_cold, 3.5 V and 0 uA the front end
-stalls in dropout near a 1.74 V coil peak until 0.66 ms, so the field is
-still rising when the pattern starts and no step clears ten times the
-envelope's scatter. At slow_cold, 5.0 V and 20 uA the rail overshoots the
-logic cells' 1.95 V at start-up. Both are on the pending list. The plot of
-the tt run at 3.5 V and 20 uA (`doc/plots/whole_tt_3p5V_20uA.png`, drawn by
-`python3 -m ratedcoil.plots` from the run's whole.dat) shows the reader
-envelope's step, the coil, mod and the rail.
+In every run mod followed the pattern in every half-bit, stayed low for the
+32 edges after the release, and no carrier cycle missed its clock edge. At
+slow_cold, 3.5 V and 0 uA the front end stalls in dropout near a 1.74 V coil
+peak until 0.66 ms, so the field still rises when the pattern starts and no
+step clears ten times the envelope's scatter. At slow_cold, 5.0 V and 20 uA
+the rail overshoots the logic cells' 1.95 V at start-up. Both are on the
+pending list. The worst device is the bridge or the modulator load, at about
+the coil peak from gate to drain. The plot of a tt run at 3.5 V and 20 uA
+(`doc/plots/whole_tt_3p5V_20uA.png`, drawn by `python3 -m ratedcoil.plots`
+from the run's whole.dat) shows the reader envelope's step, the coil, mod and
+the rail.
+
+One whole run at slow_cold (3.5 V, 20 uA) took 25 minutes on one ngspice
+thread in the CI rehearsal, with eight runs on the eight cores: 7 minutes of
+settles at the default tolerances (three settles) and 18 minutes after the
+restart. The plan's aim is 10 minutes. The runs at fast_hot took 40 to
+63 minutes, because the blocking comparator chatters for about 200 ns in
+every carrier cycle there, which the tight tolerances resolve in steps of a
+nanosecond. The CI rehearsal took 83 minutes on 8 cores, over the 30-minute
+aim, for the same reason: the fifteen whole runs alone need about
+470 processor-minutes, and the fast_hot ones set the end.
 
 ## Running it
 
