@@ -107,7 +107,7 @@ def main():
     try:
         # settle from zero field at the default tolerances, logic in reset
         log = simulate(folder, "settle", compose(SETTLE_DECK, header, cells, conditions + guess))
-        coupling = logged(log, "coupling_k")
+        coupling, default_peak = logged(log, "coupling_k"), logged(log, "coil_peak_default_v")
         settle = read_raw(folder / "settle.raw")
         restart, initial, currents = state_lines(settle, RESTART)
 
@@ -129,8 +129,7 @@ def main():
         print(f"whole: {error}", file=sys.stderr)
         return 1
 
-    values = {"coil_target_v": coil_peak, "coupling_k": coupling,
-              "coil_peak_default_v": logged(log, "coil_peak_default_v"), **values}
+    values = {"coil_target_v": coil_peak, "coupling_k": coupling, "coil_peak_default_v": default_peak, **values}
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
