@@ -108,7 +108,7 @@ every failing item is on the pending list in `signoff/pending`.
 
 Run the whole circuit at the typical corner (netlists, logic synthesis, then
 the whole-circuit bench at its five tt points through `signoff sim`, about
-25 minutes on five cores):
+half an hour on five cores):
 
     make whole
 
