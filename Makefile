@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic/tag_logic.spice
 
-.PHONY: all netlists logic logic-bench logic-count whole test clean
+.PHONY: all netlists logic logic-bench logic-count whole crossings test clean
 
 all: netlists logic
 
@@ -68,6 +68,11 @@ test:
 
 whole: all
 	signoff sim signoff/frontend.toml whole --corner tt
+
+# run the block benches at the crossings and write doc/crossings.rst
+JOBS ?= 4
+crossings: all
+	python3 scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
