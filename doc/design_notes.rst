@@ -60,6 +60,22 @@ Chatter after turn-off at fast_hot and 5.0 V (open)
   budget. Drop and reverse charge still pass. Hysteresis current on the
   comparator's first stage cures it at tt but not at fast_hot.
 
+Switch held on without bias, stalling the start-up at slow_cold
+  In the whole-circuit settle at slow_cold, 3.5 V and 0 uA the coil peak sat
+  at 1.64 V and vrect at 1.37 V to 1.57 V from 0.15 ms to 0.6 ms with the rail
+  at zero. The bias reference needs about 1.55 V at -40 C to run, so the
+  comparator had no bias, its first node floated low, and the two inverters
+  drove the switch gate to zero. With the switch closed the bridge fed the
+  reservoir both ways, the tank stayed loaded and vrect never reached the
+  level that starts the bias. Mst, a bias mirror of 16 times the input, now
+  sits under the inverter's pull-down Mi2n, and four series 0.42u/20u PMOS
+  hold the gate at vrect while Mst is off (about 20 nA at 1.5 V, 1.2 uA at
+  5 V, drawn only while the switch is closed). Without bias the switch stays
+  open and vrect charges through its well diode. In the same settle at a
+  fixed coupling of 0.01378 the rail was up at 0.1 ms and the coil peak was
+  within 0.2% of its final 3.497 V at 0.9 ms, where it had stalled until
+  0.6 ms before.
+
 Model bins
   The nfet_g5v0d10v5 bin at W = 20 um with four fingers and L = 0.5 um stops
   ngspice with "Pclm not positive". The large devices use 24 um or more. The

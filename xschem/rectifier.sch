@@ -186,9 +186,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 370 0 1 {name=l75 lab=gate}
 C {lab_pin.sym} 1480 400 0 0 {name=l76 lab=n2}
-C {lab_pin.sym} 1520 430 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1520 430 0 1 {name=l77 lab=ns}
 C {lab_pin.sym} 1520 400 0 1 {name=l78 lab=vss}
-T {0.42u/2u: closes the switch in about 30 ns, weak to limit crowbar at 5 V} 1560 380 0 0 0.15 0.15 {}
+T {0.42u/2u: closes the switch, weak to limit crowbar at 5 V} 1560 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 550 0 0 {name=Mi2p L=0.5 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,3 +211,49 @@ C {capa.sym} 1500 -100 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 1500 -130 0 0 {name=l87 lab=n1}
 C {lab_pin.sym} 1500 -70 0 0 {name=l88 lab=vss}
 T {wire load, estimate} 1530 -120 0 0 0.15 0.15 {}
+T {Switch held open without bias} 1000 750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 850 0 0 {name=Mst L=4 W=32 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 820 0 1 {name=l89 lab=ns}
+C {lab_pin.sym} 1480 850 0 0 {name=l90 lab=ibias}
+C {lab_pin.sym} 1520 880 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1520 850 0 1 {name=l92 lab=vss}
+T {32u/4u: 8 uA at full bias lets Mi2n close the switch, a few nA below the bias threshold cannot} 1560 830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1000 0 0 {name=Mpu1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 970 0 1 {name=l93 lab=vrect}
+C {lab_pin.sym} 980 1000 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1020 1030 0 1 {name=l95 lab=nu1}
+C {lab_pin.sym} 1020 1000 0 1 {name=l96 lab=vrect}
+T {0.42u/20u, four in series: about 1.2 uA at 5 V and 20 nA at 1.5 V, so it holds the gate high while Mst is off and loses to Mst once the bias runs} 1060 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1150 0 0 {name=Mpu2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1120 0 1 {name=l97 lab=nu1}
+C {lab_pin.sym} 980 1150 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 1020 1180 0 1 {name=l99 lab=nu2}
+C {lab_pin.sym} 1020 1150 0 1 {name=l100 lab=vrect}
+T {four in series, see above} 1060 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1300 0 0 {name=Mpu3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1270 0 1 {name=l101 lab=nu2}
+C {lab_pin.sym} 980 1300 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1020 1330 0 1 {name=l103 lab=nu3}
+C {lab_pin.sym} 1020 1300 0 1 {name=l104 lab=vrect}
+T {four in series, see above} 1060 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1450 0 0 {name=Mpu4 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1420 0 1 {name=l105 lab=nu3}
+C {lab_pin.sym} 980 1450 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1020 1480 0 1 {name=l107 lab=gate}
+C {lab_pin.sym} 1020 1450 0 1 {name=l108 lab=vrect}
+T {four in series, see above} 1060 1430 0 0 0.15 0.15 {}
