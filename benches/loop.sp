@@ -4,12 +4,17 @@ regulator loop gain, Tian's method
 
 .param vin=2.0 load=0
 
-* supplies and bias
+* supplies
 vrect vrect 0 {vin}
 vsource vref_source 0 1.2
 rsource vref_source vref 100k
 cvref vref 0 2p
-ibias vrect ibias 0.5u
+
+* bias reference and its other consumers
+xbias vrect 0 ibias_reg ibias_clk ibias_rect bias_reference
+xclk ibias_clk ibias_clk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+xrect ibias_rect ibias_rect 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+vprobe ibias_reg ibias 0
 
 x1 vrect vref vdd18 sense ibias 0 regulator
 vloop sense vdd18 dc 0 ac 0
@@ -22,9 +27,14 @@ clogic vdd18 0 2p
 * current half of the probe
 iprobe 0 vdd18 dc 0 ac 0
 
+* Place the bias core near its running point, because the zero-current state is also a solution.
+* Start the regulator released, as after start-up, because its detector holds the pass device
+* off below about 2.1 V on a rising vrect.
+.nodeset v(xbias.gate_p)={vin-1.3} v(xbias.gate_n)=0.95 v(x1.hold)=0 v(x1.run)={vin}
+
 .control
 set num_threads=1
-save v(vdd18) i(vloop)
+save v(vdd18) v(vrect) v(x1.run) i(vprobe) i(vloop)
 
 foreach supply 2.0 5.0
   foreach sink 0 20
@@ -32,6 +42,20 @@ foreach supply 2.0 5.0
     alterparam vin=$supply
     alterparam load=$sink
     reset
+
+    * check that the bias has started and the regulator is released
+    op
+    let bias = i(vprobe)
+    let released = v(x1.run)/v(vrect)
+    if abs(bias) < 50n
+      echo "loop: bias reference did not start"
+      quit 1
+    end
+    if released < 0.5
+      echo "loop: regulator held at vrect $supply V"
+      quit 1
+    end
+    echo "loop: bias $&bias A"
 
     * run 1, voltage injection
     alter vloop acmag=1

@@ -136,6 +136,65 @@ Loop probe
   divider top is now a port (sense), joined to vdd18 at the top level, so the
   loop bench places its probe outside the cell.
 
+Second-stage limit on the real bias
+  On the bias reference's 0.37 uA at slow_cold, the limiter passed 2.0 uA at
+  vrect 2.0 V, short of twice the 1.69 uA that the second stage needs there
+  at 20 uA (1.97 uA at 24 uA, DC deck with the limiter removed, reg_dc
+  conditions). The first fix matched only the channel length (M7L 40u/4u
+  against MB2 2u/4u) and still gave 2.0 uA at vrect 2.0 V and 2.8 uA at
+  5.0 V, because the wide and the narrow device fall in different model
+  bins. M7L is now twenty copies of MB2 (2u/4u), which gives 3.56 uA at
+  slow_cold and vrect 2.0 V, 5.1 uA at tt and 7.1 uA at fast_hot. In dropout
+  the second stage draws twice its limit, so up to 14 uA at fast_hot.
+
+Start-up overshoot on the real bias
+  With the real bias in the startup bench, the rail peaked at 2.785 V at
+  slow_cold for a 100 us ramp of vrect to 5.0 V at 20 uA (1.947 V for 20 us,
+  1.893 V for 1 ms, and 1.85 V at 0 uA). The pass device tracked vrect before
+  the loop woke near vrect 2.0 V, and the first stage then slewed x back
+  through the damping capacitor. A detector now holds x and the pass gate on
+  vrect and discharges a soft-start node until vrect exceeds a PMOS diode
+  plus an NMOS threshold (2.0 V at slow_cold, 1.7 V at tt and 1.4 V at
+  fast_hot on a 1 ms ramp). On release the pair's reference input follows
+  vref through 2.4 Mohm and 20 pF. Once released, MDH shorts the diode, so
+  the detector stays released through every modulation trough and holds
+  again only when the bias stops. The benches that start at vrect 2.0 V
+  begin from the released state, as after start-up.
+
+  Three failures came first. The detector released the pass device before
+  the bias ran, because its sink was off and the diode lifted its input, so
+  the pull-down of hold now also waits for the bias (MDNB) and a 0.2 pF
+  capacitor lifts hold with vrect. With a soft start of about 28 us at slow_cold the
+  rail reached 1.853 V on a 1 ms ramp at 20 uA, because the pair wakes only
+  near a 1.0 V reference and the rail then jumps to its target and
+  overshoots it by 0.14 V. The 50 us ramp leaves the rail at most 1.802 V at
+  every corner. With the detector at a diode of 8u/2u the threshold was
+  2.12 V at slow_cold, above the 2.0 V low end of vrect, so the loop bench
+  found the held state there. The wider MDP and MDN bring it to 2.0 V.
+
+Rejection on the real bias
+  The worst case is vrect 2.0 V and 20 uA, where the pass device sits in
+  triode. With the real bias and the limiter fix, rejection at 250 kHz was
+  24.5 dB at slow_cold. These changes were tried at slow_cold and fast_hot
+  in turn, each from that state:
+
+  ========================================  ==============  ==============
+  change                                    slow_cold (dB)  fast_hot (dB)
+  ========================================  ==============  ==============
+  none                                      24.5            26.0
+  Miller capacitor 1.5 pF                   24.5            26.4
+  Miller capacitor 1.2 pF                   24.4            26.7
+  rail capacitor 70 units                   25.3            26.2
+  M8 and M9 4u/4u                           24.9            26.1
+  pass device 24 copies                     26.9            25.3 (0 uA)
+  pass device 20 copies                     26.3            26.4
+  ========================================  ==============  ==============
+
+  The pass device is now 20 copies of M10. A wider device reaches
+  saturation sooner at 0.2 V of drop, but more of it lowers the 0 uA figure
+  at fast_hot. With the matched limiter the worst figure is 26.7 dB
+  (fast_hot, vrect 2.0 V, 20 uA).
+
 Tag logic
 ---------
 

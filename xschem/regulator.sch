@@ -42,10 +42,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 170 0 1 {name=l13 lab=db}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=vref}
+C {lab_pin.sym} 380 200 0 0 {name=l14 lab=vsoft}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=vss}
-T {4u/8u: matches M1A} 460 180 0 0 0.15 0.15 {}
+T {4u/8u: matches M1A, gate on the soft-start node} 460 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=M5 L=0.5 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l46 lab=g}
 C {lab_pin.sym} 2020 30 0 1 {name=l47 lab=vrect}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=vrect}
 T {15u/2u: pass diode, holds g on vrect for rejection} 2060 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=M11 L=2 W=15 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=M11 L=2 W=15 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 2020 170 0 1 {name=l49 lab=vdd18}
 C {lab_pin.sym} 1980 200 0 0 {name=l50 lab=g}
 C {lab_pin.sym} 2020 230 0 1 {name=l51 lab=vrect}
 C {lab_pin.sym} 2020 200 0 1 {name=l52 lab=vrect}
-T {15u/2u x16: pass, 45 uA below 0.15 V drop, long for low gds at 0.2 V} 2060 180 0 0 0.15 0.15 {}
+T {15u/2u x20: pass, 45 uA below 0.15 V drop, wide so it leaves triode sooner at vrect 2.0 V and 20 uA} 2060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CC model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l53 lab=db}
 C {lab_pin.sym} 2400 30 0 1 {name=l54 lab=vdd18}
@@ -203,17 +203,134 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -700 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/4u: limiter reference diode} 1940 -710 0 0 0.15 0.15 {}
+T {2u/4u: limiter reference diode, same length as M7L} 1940 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1920 -730 0 1 {name=l905 lab=vrect}
 C {lab_pin.sym} 1880 -700 0 0 {name=l906 lab=pbias}
 C {lab_pin.sym} 1920 -670 0 1 {name=l907 lab=pbias}
 C {lab_pin.sym} 1920 -700 0 1 {name=l908 lab=vrect}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -700 0 0 {name=M7L L=8 W=80 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -700 0 0 {name=M7L L=4 W=2 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {80u/8u: caps the second stage near 5 uA, so dropout cannot load vrect, long for low output conductance} 2240 -710 0 0 0.15 0.15 {}
+T {2u/4u x20: twenty copies of MB2, so width and length match, caps the second stage at 3.6 uA at slow_cold and vrect 2.0 V, twice the 1.7 uA that 20 uA needs} 2240 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -730 0 1 {name=l909 lab=vrect}
 C {lab_pin.sym} 2180 -700 0 0 {name=l910 lab=pbias}
 C {lab_pin.sym} 2220 -670 0 1 {name=l911 lab=limit}
 C {lab_pin.sym} 2220 -700 0 1 {name=l912 lab=vrect}
+T {Start-up hold and soft start} 0 -1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1200 0 0 {name=MDP L=1 W=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {40u/1u: diode, wide so its Vsg sits near threshold at 0.25 uA} 40 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -1230 0 1 {name=l1001 lab=vrect}
+C {lab_pin.sym} -20 -1200 0 0 {name=l1002 lab=arm}
+C {lab_pin.sym} 20 -1170 0 1 {name=l1003 lab=arm}
+C {lab_pin.sym} 20 -1200 0 1 {name=l1004 lab=vrect}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -1000 0 0 {name=MDS L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/4u: 0.25 uA copy of ibias against MDP} 40 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -1030 0 1 {name=l1005 lab=arm}
+C {lab_pin.sym} -20 -1000 0 0 {name=l1006 lab=ibias}
+C {lab_pin.sym} 20 -970 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 20 -1000 0 1 {name=l1008 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -800 0 0 {name=MDH L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/1u: shorts MDP once released, so the detector holds its state down to the bias's own headroom} 40 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -830 0 1 {name=l1009 lab=vrect}
+C {lab_pin.sym} -20 -800 0 0 {name=l1010 lab=hold}
+C {lab_pin.sym} 20 -770 0 1 {name=l1011 lab=arm}
+C {lab_pin.sym} 20 -800 0 1 {name=l1012 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -1200 0 0 {name=MDU L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/4u: 0.25 uA pull-up of hold} 440 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -1230 0 1 {name=l1013 lab=vrect}
+C {lab_pin.sym} 380 -1200 0 0 {name=l1014 lab=pbias}
+C {lab_pin.sym} 420 -1170 0 1 {name=l1015 lab=hold}
+C {lab_pin.sym} 420 -1200 0 1 {name=l1016 lab=vrect}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -1000 0 0 {name=MDN L=1 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {10u/1u: wide, trips hold near threshold, 2.0 V at slow_cold and 1.4 V at fast_hot} 440 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -1030 0 1 {name=l1017 lab=hold}
+C {lab_pin.sym} 380 -1000 0 0 {name=l1018 lab=arm}
+C {lab_pin.sym} 420 -970 0 1 {name=l1019 lab=hsrc}
+C {lab_pin.sym} 420 -1000 0 1 {name=l1020 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -800 0 0 {name=MDNB L=4 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/4u x2: twice the pull-up, and no pull-down until the bias runs} 440 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -830 0 1 {name=l1021 lab=hsrc}
+C {lab_pin.sym} 380 -800 0 0 {name=l1022 lab=ibias}
+C {lab_pin.sym} 420 -770 0 1 {name=l1023 lab=vss}
+C {lab_pin.sym} 420 -800 0 1 {name=l1024 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -1200 0 0 {name=MRP L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1u/2u: inverter, small, static only while switching} 840 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -1230 0 1 {name=l1025 lab=vrect}
+C {lab_pin.sym} 780 -1200 0 0 {name=l1026 lab=hold}
+C {lab_pin.sym} 820 -1170 0 1 {name=l1027 lab=run}
+C {lab_pin.sym} 820 -1200 0 1 {name=l1028 lab=vrect}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -1000 0 0 {name=MRN L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1u/2u: inverter} 840 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 -1030 0 1 {name=l1029 lab=run}
+C {lab_pin.sym} 780 -1000 0 0 {name=l1030 lab=hold}
+C {lab_pin.sym} 820 -970 0 1 {name=l1031 lab=vss}
+C {lab_pin.sym} 820 -1000 0 1 {name=l1032 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1200 0 0 {name=MHX L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/0.5u: holds x on vrect, second stage off} 1240 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -1230 0 1 {name=l1033 lab=vrect}
+C {lab_pin.sym} 1180 -1200 0 0 {name=l1034 lab=run}
+C {lab_pin.sym} 1220 -1170 0 1 {name=l1035 lab=x}
+C {lab_pin.sym} 1220 -1200 0 1 {name=l1036 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1000 0 0 {name=MHG L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/0.5u: holds the pass gate on vrect} 1240 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -1030 0 1 {name=l1037 lab=vrect}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l1038 lab=run}
+C {lab_pin.sym} 1220 -970 0 1 {name=l1039 lab=g}
+C {lab_pin.sym} 1220 -1000 0 1 {name=l1040 lab=vrect}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -800 0 0 {name=MHS L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1u/1u: discharges the soft-start capacitor while held} 1240 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -830 0 1 {name=l1041 lab=vsoft}
+C {lab_pin.sym} 1180 -800 0 0 {name=l1042 lab=hold}
+C {lab_pin.sym} 1220 -770 0 1 {name=l1043 lab=vss}
+C {lab_pin.sym} 1220 -800 0 1 {name=l1044 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 -1200 0 0 {name=RSS W=0.35 L=2600 model=res_high_po spiceprefix=X mult=1}
+T {0.35u/2600u: 2.4 Mohm, with CSS a 50 us ramp, longer than the first stage takes to slew} 1640 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 -1230 0 1 {name=l1045 lab=vref}
+C {lab_pin.sym} 1600 -1170 0 1 {name=l1046 lab=vsoft}
+C {lab_pin.sym} 1580 -1200 0 0 {name=l1047 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -1000 0 0 {name=CSS model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {100u/100u: 20 pF soft-start capacitor} 1640 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 -1030 0 1 {name=l1048 lab=vsoft}
+C {lab_pin.sym} 1600 -970 0 1 {name=l1049 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1200 0 0 {name=CH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {10u/10u: 0.2 pF, lifts hold with vrect before the bias runs} 2040 -1210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2000 -1230 0 1 {name=l1050 lab=vrect}
+C {lab_pin.sym} 2000 -1170 0 1 {name=l1051 lab=hold}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1000 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {10u/10u: 0.2 pF, keeps run low before the bias runs} 2040 -1010 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2000 -1030 0 1 {name=l1052 lab=run}
+C {lab_pin.sym} 2000 -970 0 1 {name=l1053 lab=vss}
