@@ -15,16 +15,101 @@ First sizing
   coil ends driven as half-waves), more adaptation than the reflected reader
   conductance asks for. The first cut uses 1u/15u and a 120 kohm resistor.
 
-Depth at fast_hot with 20 uA (open)
-  The settled depth is 18.4% to 23.5% at tt and 20.3% to 26.3% at
-  slow_cold, but 13.4% at fast_hot, 3.5 V and 20 uA (mod bench). At 85 C the
-  MOS load carries less current, the on-conductance falls to 3.47 uS against
-  3.69 uS at tt, and the front end draws more current, so the coupling and
-  the reader's reflected conductance are higher. The MOS carries most of the
-  on-resistance at the weak end (about 58%), which makes the corner spread
-  wide. The next attempt gives the resistor the larger share (about 150 kohm
-  with a 1u/9u load), which keeps the adaptation with the field and narrows
-  the spread over temperature.
+Depth at fast_hot with 20 uA, first attempt
+  The first cut (res_high_po 0.69u/260u, a 1u/15u load with its gate on
+  vrect, a 1u/0.5u switch) settled at 18.5% to 23.7% at tt, 21.4% to 26.4%
+  at slow_cold and 13.6% to 18.5% at fast_hot, so the row failed at
+  fast_hot, 3.5 V, 20 uA with 13.59% (mod bench, all four conditions at each
+  corner). The tank's own conductance Gc in the table below is worked back
+  from each run as Gm (1 - depth)/depth less Gs, with Gm the printed
+  on-conductance and Gs the printed reflected conductance.
+
+  ========== ====== ===== ======= ======= ======= ======= =========
+  corner     peak   load  k       Gs      Gm      Gc      depth
+  ========== ====== ===== ======= ======= ======= ======= =========
+  tt         3.5 V  0     0.0151  0.92 uS 3.51 uS 12.7 uS 20.45%
+  tt         3.5 V  20 uA 0.0270  2.97 uS 3.72 uS 13.4 uS 18.50%
+  tt         5.0 V  0     0.0209  1.77 uS 4.82 uS 13.8 uS 23.67%
+  tt         5.0 V  20 uA 0.0351  5.00 uS 5.12 uS 15.0 uS 20.41%
+  slow_cold  3.5 V  0     0.0137  0.77 uS 3.88 uS 12.1 uS 23.14%
+  slow_cold  3.5 V  20 uA 0.0256  2.66 uS 4.19 uS 12.7 uS 21.45%
+  slow_cold  5.0 V  0     0.0192  1.49 uS 5.10 uS 12.7 uS 26.40%
+  slow_cold  5.0 V  20 uA 0.0326  4.33 uS 5.44 uS 13.0 uS 23.89%
+  fast_hot   3.5 V  0     0.0177  1.27 uS 3.40 uS 16.8 uS 15.80%
+  fast_hot   3.5 V  20 uA 0.0298  3.61 uS 3.50 uS 18.6 uS 13.59%
+  fast_hot   5.0 V  0     0.0256  2.66 uS 4.75 uS 18.3 uS 18.45%
+  fast_hot   5.0 V  20 uA 0.0407  6.73 uS 4.93 uS 19.6 uS 15.77%
+  ========== ====== ===== ======= ======= ======= ======= =========
+
+  The cause is the corner, not the field. At fast_hot the front end loads the
+  tank about 40% more (Gc 16.8 to 19.6 uS against 12.1 to 13.0 uS at
+  slow_cold), the calibration needs a larger k for the same peak, and Gs
+  grows with k squared. Gc + Gs spans 12.9 uS (slow_cold, 3.5 V, 0 uA) to
+  26.3 uS (fast_hot, 5.0 V, 20 uA). The load's on-conductance moved the other
+  way, 3.40 uS at fast_hot against 3.88 uS at slow_cold at 3.5 V, because the
+  long load runs at 2 V to 4 V of overdrive, where mobility sets its current
+  and falls with temperature. The gate on vrect also adapted too much: Gm
+  rose 30% to 41% from the weak to the strong field, where holding Gm/(Gc +
+  Gs) needs only 12% to 18%. For 17% to 28% at every point, Gm has to lie
+  near 4.0 uS at slow_cold and 5.7 uS at fast_hot at the weak end, so it must
+  rise with temperature.
+
+Diode-connected load, second attempt
+  The load became a diode-connected 4u/1u NMOS with a 0.69u/250u resistor
+  (about 118 kohm) and a 2u/0.5u switch. Its threshold drop takes a smaller
+  share of a larger swing, so the branch adapts to the field, and the drop
+  shrinks when hot and fast, so the branch conducts more at fast_hot, as the
+  tank needs. The resistor alone gives 7.46, 8.12 and 9.06 uS at slow_cold,
+  tt and fast_hot, which helps in the same direction. Scratch decks with the
+  coil ends driven as half-waves and vrect 0.08 V below the peak gave the
+  branch's on-conductance within about 4% of the mod bench. The mod bench gave
+  21.9% to 25.0% at slow_cold, 22.7% to 26.0% at tt and 20.4% to 23.5% at
+  fast_hot, with Gc within 0.3 uS of the first attempt. The range sat nearly
+  a point above the middle of 17% to 28%, so the next step lengthened the
+  resistor.
+
+Resistor at 265 um, third attempt
+  The resistor went to 0.69u/265u (about 125 kohm) with the same load and
+  switch. The mod bench gave:
+
+  ========== ====== ===== ======= ======= =========
+  corner     peak   load  k       Gm      depth
+  ========== ====== ===== ======= ======= =========
+  tt         3.5 V  0     0.0151  4.31 uS 24.17%
+  tt         3.5 V  20 uA 0.0270  4.71 uS 22.35%
+  tt         5.0 V  0     0.0209  5.15 uS 25.19%
+  tt         5.0 V  20 uA 0.0350  5.54 uS 21.87%
+  slow_cold  3.5 V  0     0.0138  3.72 uS 22.36%
+  slow_cold  3.5 V  20 uA 0.0256  4.11 uS 21.20%
+  slow_cold  5.0 V  0     0.0191  4.56 uS 24.25%
+  slow_cold  5.0 V  20 uA 0.0325  4.92 uS 22.13%
+  fast_hot   3.5 V  0     0.0177  5.20 uS 22.70%
+  fast_hot   3.5 V  20 uA 0.0298  5.55 uS 20.49%
+  fast_hot   5.0 V  0     0.0256  6.06 uS 22.68%
+  fast_hot   5.0 V  20 uA 0.0407  6.36 uS 19.60%
+  ========== ====== ===== ======= ======= =========
+
+  The row is met at every corner and condition, 19.6% to 25.2%. The weak-end
+  depth is still above the 21% that the headroom budget assumes (up to 24.2%
+  at tt, 3.5 V, 0 uA), which the whole bench's vrect_min_v and rail_min_v at
+  3.5 V will show. The modulator no longer uses its vrect port.
+
+Device voltages
+  With the diode-connected load no gate sits on vrect, and the load's old
+  Vgd of 5.09 V is gone. A copy of the mod deck at slow_cold, 5.0 V, 0 and
+  20 uA, with the modulator's inner nodes saved over the whole run, gave
+  the worst values below, all inside the 5.5 V rating. Neither deck was
+  committed. The load's gate-to-body voltage follows the coil end while the
+  switch is off.
+
+  ============================ ========= ==========
+  device and voltage           0 uA      20 uA
+  ============================ ========= ==========
+  load, worst abs(Vgs) = Vds   1.99 V    2.05 V
+  load, gate to body           5.01 V    5.00 V
+  switch, worst Vds and Vgd    3.62 V    3.62 V
+  switch, Vgs                  1.80 V    1.80 V
+  ============================ ========= ==========
 
 Rectifier
 ---------
