@@ -77,15 +77,11 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l28 lab=vrect}
 C {lab_pin.sym} 980 -200 0 0 {name=l29 lab=gate_p}
 C {lab_pin.sym} 1020 -170 0 1 {name=l30 lab=ibias_rect}
 C {lab_pin.sym} 1020 -200 0 1 {name=l31 lab=vrect}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {20u x 20u, 0.8 pF: couples the vrect ramp onto start, so no static current} 40 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 -530 0 1 {name=l32 lab=vrect}
-C {lab_pin.sym} 0 -470 0 1 {name=l33 lab=start}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -500 0 0 {name=M9 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1u/1u: kicks current from gate_p into gate_n} 340 -510 0 0 0.15 0.15 {}
+T {1u/1u: passes current from gate_p into gate_n while start is high} 340 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -530 0 1 {name=l34 lab=gate_p}
 C {lab_pin.sym} 280 -500 0 0 {name=l35 lab=start}
 C {lab_pin.sym} 320 -470 0 1 {name=l36 lab=gate_n}
@@ -94,11 +90,83 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -500 0 0 {name=M10 L=1 W=4 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4u/1u: discharges start once the core runs} 640 -510 0 0 0.15 0.15 {}
+T {4u/1u: holds start near vss against the pull-up once gate_n is up} 640 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -530 0 1 {name=l38 lab=start}
 C {lab_pin.sym} 580 -500 0 0 {name=l39 lab=gate_n}
 C {lab_pin.sym} 620 -470 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 620 -500 0 1 {name=l41 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -800 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u, one of eight in series: weakest long device, about 0.3 uA at 5 V} -260 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} -280 -830 0 1 {name=l46 lab=vrect}
+C {lab_pin.sym} -320 -800 0 0 {name=l47 lab=gate_n}
+C {lab_pin.sym} -280 -770 0 1 {name=l48 lab=pull1}
+C {lab_pin.sym} -280 -800 0 1 {name=l49 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -800 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} -60 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} -80 -830 0 1 {name=l50 lab=pull1}
+C {lab_pin.sym} -120 -800 0 0 {name=l51 lab=gate_n}
+C {lab_pin.sym} -80 -770 0 1 {name=l52 lab=pull2}
+C {lab_pin.sym} -80 -800 0 1 {name=l53 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -800 0 0 {name=M13 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 140 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 -830 0 1 {name=l54 lab=pull2}
+C {lab_pin.sym} 80 -800 0 0 {name=l55 lab=gate_n}
+C {lab_pin.sym} 120 -770 0 1 {name=l56 lab=pull3}
+C {lab_pin.sym} 120 -800 0 1 {name=l57 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -800 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 340 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -830 0 1 {name=l58 lab=pull3}
+C {lab_pin.sym} 280 -800 0 0 {name=l59 lab=gate_n}
+C {lab_pin.sym} 320 -770 0 1 {name=l60 lab=pull4}
+C {lab_pin.sym} 320 -800 0 1 {name=l61 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -800 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 540 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 -830 0 1 {name=l62 lab=pull4}
+C {lab_pin.sym} 480 -800 0 0 {name=l63 lab=gate_n}
+C {lab_pin.sym} 520 -770 0 1 {name=l64 lab=pull5}
+C {lab_pin.sym} 520 -800 0 1 {name=l65 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -800 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 740 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 -830 0 1 {name=l66 lab=pull5}
+C {lab_pin.sym} 680 -800 0 0 {name=l67 lab=gate_n}
+C {lab_pin.sym} 720 -770 0 1 {name=l68 lab=pull6}
+C {lab_pin.sym} 720 -800 0 1 {name=l69 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -800 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 940 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -830 0 1 {name=l70 lab=pull6}
+C {lab_pin.sym} 880 -800 0 0 {name=l71 lab=gate_n}
+C {lab_pin.sym} 920 -770 0 1 {name=l72 lab=pull7}
+C {lab_pin.sym} 920 -800 0 1 {name=l73 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -800 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.42u/20u: same as M11} 1140 -810 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1120 -830 0 1 {name=l74 lab=pull7}
+C {lab_pin.sym} 1080 -800 0 0 {name=l75 lab=gate_n}
+C {lab_pin.sym} 1120 -770 0 1 {name=l76 lab=start}
+C {lab_pin.sym} 1120 -800 0 1 {name=l77 lab=vrect}
 C {capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load, estimate"}
 T {gate_p route to the mirrors} 1240 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 -30 0 1 {name=l42 lab=gate_p}
