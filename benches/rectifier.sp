@@ -11,10 +11,10 @@ xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p
 * device under test
 x1 coil_a coil_b vrect ibias 0 rectifier
 
-* bias reference stand-in, fed from vrect
-* Both sinks fade out below about 0.5 V so that the zero-field operating
-* point does not pull vrect below ground.
-bbias vrect ibias i = 0.5e-6*(1 - exp(-max(v(vrect), 0)/0.1))
+* bias reference from vrect, its other outputs on diode-connected mirror inputs
+xbias vrect 0 ibias_reg ibias_clk ibias bias_reference
+xreg ibias_reg ibias_reg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+xclk ibias_clk ibias_clk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 
 * load on vrect
 bload vrect 0 i = {vrect_load_ua}*1e-6*(1 - exp(-max(v(vrect), 0)/0.1))
@@ -26,10 +26,10 @@ vloadset loadset 0 {vrect_load_ua}
 .control
 set num_threads=1
 
-* aim at the field level, with the first guess from the load alone
+* aim at the field level, with the first guess from the load and the bias
 op
 let cal_aim = v(level)
-let cal_sink = 2*(v(loadset) + 1)*1e-6
+let cal_sink = 2*(v(loadset) + 3)*1e-6
 let cal_gtank = 11.8e-6
 set cal_step = 20n
 set cal_stop = 1.1m
