@@ -60,6 +60,12 @@ Chatter after turn-off at fast_hot and 5.0 V (open)
   budget. Drop and reverse charge still pass. Hysteresis current on the
   comparator's first stage cures it at tt but not at fast_hot.
 
+Reverse charge on the real bias
+  The rectifier bench now feeds the blocking comparator from bias_reference
+  instead of an ideal 0.5 uA. At slow_cold the reference gives about 0.37 uA,
+  and reverse charge rose to 0.75% at 2.8 V and 0.50% at 5.0 V, against the
+  5% limit. Drop is 0.027 V to 0.086 V over the corners at 2.8 V and 5.0 V.
+
 Model bins
   The nfet_g5v0d10v5 bin at W = 20 um with four fingers and L = 0.5 um stops
   ngspice with "Pclm not positive". The large devices use 24 um or more. The
@@ -74,11 +80,42 @@ Start-up pull-up out of range
   5 V. The start-up now couples the vrect ramp through a 0.8 pF MIM capacitor
   onto the kick device, and draws no static current.
 
-Start-up not shown necessary (open)
-  With the kick device's gate tied to vss, the core still starts from both
-  ramps in the bias bench, because the ramp couples into the mirror gates.
-  The bench therefore does not yet show that the start-up branch is needed,
-  and the planted start-up fault is not built.
+Start-up not shown necessary
+  With the kick device's gate tied to vss, the core still started from both
+  ramps in the bias bench, because the ramp couples into the mirror gates, so
+  the bench could not show that the start-up branch was needed. The bench now
+  also starts the reference from the zero-current state with vrect steady at
+  2.0 V and at 5.0 V (gate_p at vrect, gate_n and start at vss). With the
+  capacitive kick the core stayed at 2 pA to 6 pA for 2 ms at tt, slow_cold
+  and fast_hot (scratch deck, plain ngspice), because a steady vrect couples
+  nothing onto start.
+
+Weak pull-up stack
+  The kick capacitor is replaced by a DC path. Eight 0.42u/20u PMOS in series,
+  gates on gate_n, pull start up while the core is off, XM9 then passes
+  current from gate_p into gate_n, and XM10 holds start within 7 mV of vss
+  once the core runs. With gate_n up, the stack's gate drive falls by about
+  1 V, so its standing current is 1 nA at vrect 2.0 V, 0.10 uA at 3.5 V and
+  0.32 uA at 5.0 V at tt (0.35 uA at slow_cold, 5.0 V), from the reference's
+  operating point. The reference current and gate_n are unchanged to four
+  digits. In the bias bench the zero-current runs give a start ratio of
+  0.99989 to 1.00000 at every corner, and the reference is up within 10 us.
+  With the whole branch removed (XM9, XM10 and the stack, scratch copy) the
+  zero-current runs stay at 2e-6 to 1.2e-5 of the settled current at every
+  corner, the 10 us ramp reaches only 0.35 at tt, and at slow_cold the core
+  does not start on the 10 ms ramp at all. With XM9 alone removed the core
+  still starts at vrect 5.0 V, because the stack's channel charge kicks
+  gate_n when start rises, so the planted fault ties XM10's gate to gate_p
+  instead.
+
+Slow ramp
+  On a 10 ms ramp of vrect the reference reaches half its settled current at
+  1.31 V at tt, 1.41 V at slow_cold and 1.27 V at fast_hot (start_vrect_v in
+  the bias bench). With the kick capacitor it reached 100 nA only at 1.55 V at
+  slow_cold (scratch deck), and at vrect 1.6 V it carried 0.34 uA of its
+  0.39 uA either way. The stall of the whole circuit near a 1.74 V coil peak
+  at slow_cold, 3.5 V and 0 uA is therefore not explained by a late start of
+  the reference alone. The whole circuit was not rerun with the new start-up.
 
 Clock comparator
 ----------------
@@ -92,6 +129,21 @@ Hysteresis spread
   With small load devices, mismatch gave a hysteresis sigma of 7.8 mV and a
   lowest value of 54 mV. Four times the area brought it to 4.3 mV and 68.5 mV,
   at the cost of about 90 ns more edge delay.
+
+Clock bench on the coil model
+  The clock bench drove the coil ends from behavioural half-waves and fed an
+  ideal bias, so it never saw the bridge, the blocking switch or the
+  modulator. It now runs the analog front end on the coil model with mod
+  toggled every 64 us and the logic's clkbuf_2 on clk_carrier, from a primed
+  tank, for 300 us. Every corner gave no edge error at 3.5 V and 5.0 V
+  (nominal devices), with 165 ns to 300 ns from the coil's zero crossing to
+  the clock edge, a duty cycle of 50.0% to 50.6%, and a hysteresis of 71 mV to
+  82 mV in the ramped copy. One run takes 25 s to 27 s at slow_cold and 34 s to
+  37 s at fast_hot. Over 10 mismatch samples at tt (the row's samples run at
+  tt only) no cycle missed or doubled its edge at 3.5 V or 5.0 V, the
+  hysteresis spread from 77 mV to 87 mV, and the primed peak from 3.45 V to
+  3.50 V and from 4.73 V to 5.01 V, since the coupling is not recalibrated
+  for each sample.
 
 Regulator
 ---------
