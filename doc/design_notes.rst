@@ -98,7 +98,9 @@ Weak pull-up stack
   1 V, so its standing current is 1 nA at vrect 2.0 V, 0.10 uA at 3.5 V and
   0.32 uA at 5.0 V at tt (0.35 uA at slow_cold, 5.0 V), from the reference's
   operating point. The reference current and gate_n are unchanged to four
-  digits. In the bias bench the zero-current runs give a start ratio of
+  digits. The front end's quiescent current at tt is now 11.17 uA at a 3.5 V
+  coil peak and 12.93 uA at 5.0 V (quiescent bench), against 11.1 uA and
+  12.5 uA before. In the bias bench the zero-current runs give a start ratio of
   0.99989 to 1.00000 at every corner, and the reference is up within 10 us.
   With the whole branch removed (XM9, XM10 and the stack, scratch copy) the
   zero-current runs stay at 2e-6 to 1.2e-5 of the settled current at every
