@@ -148,18 +148,21 @@ Chatter after turn-off at fast_hot and 5.0 V (open)
 Switch held on without bias, stalling the start-up at slow_cold
   In the whole-circuit settle at slow_cold, 3.5 V and 0 uA the coil peak sat
   at 1.64 V and vrect at 1.37 V to 1.57 V from 0.15 ms to 0.6 ms with the rail
-  at zero. The bias reference needs about 1.55 V at -40 C to run, so the
-  comparator had no bias, its first node floated low, and the two inverters
-  drove the switch gate to zero. With the switch closed the bridge fed the
-  reservoir both ways, the tank stayed loaded and vrect never reached the
-  level that starts the bias. Mst, a bias mirror of 16 times the input, now
-  sits under the inverter's pull-down Mi2n, and four series 0.42u/20u PMOS
-  hold the gate at vrect while Mst is off (about 20 nA at 1.5 V, 1.2 uA at
-  5 V, drawn only while the switch is closed). Without bias the switch stays
-  open and vrect charges through its well diode. In the same settle at a
-  fixed coupling of 0.01378 the rail was up at 0.1 ms and the coil peak was
-  within 0.2% of its final 3.497 V at 0.9 ms, where it had stalled until
-  0.6 ms before.
+  at zero. The bias reference (then started by its capacitive kick) reached
+  100 nA only near vrect 1.55 V at -40 C, so the comparator had no bias, its
+  first node floated low, and the two inverters drove the switch gate to zero.
+  With the switch closed the bridge fed the reservoir both ways, the tank
+  stayed loaded and vrect never reached the level that starts the bias. Mst, a
+  bias mirror of 16 times the input, now sits under the inverter's pull-down
+  Mi2n, and four series 0.42u/20u PMOS hold the gate at vrect while Mst is off
+  (about 20 nA at 1.5 V, 1.2 uA at 5 V, drawn only while the switch is
+  closed). Without bias the switch stays open and vrect charges through its
+  well diode. In a 2 ms scratch deck of the same settle at a fixed coupling
+  of 0.01378 (plain ngspice), the rail was up at 0.1 ms and the coil peak was
+  within 0.2% of its final 3.497 V at 0.9 ms. Before the change the same deck
+  stalled until 0.5 ms. A first fix, two series PMOS gated by the coil ends
+  that pull the first node high while both ends are low, changed nothing,
+  because in the stall neither end fell below vrect less the PMOS threshold.
 
 Reverse charge on the real bias
   The rectifier bench now feeds the blocking comparator from bias_reference
@@ -216,9 +219,10 @@ Slow ramp
   1.31 V at tt, 1.41 V at slow_cold and 1.27 V at fast_hot (start_vrect_v in
   the bias bench). With the kick capacitor it reached 100 nA only at 1.55 V at
   slow_cold (scratch deck), and at vrect 1.6 V it carried 0.34 uA of its
-  0.39 uA either way. The stall of the whole circuit near a 1.74 V coil peak
-  at slow_cold, 3.5 V and 0 uA is therefore not explained by a late start of
-  the reference alone. The whole circuit was not rerun with the new start-up.
+  0.39 uA either way. The stall of the whole circuit near a 1.7 V coil peak
+  at slow_cold, 3.5 V and 0 uA is therefore not a late start of the
+  reference alone. It came from the blocking switch, which the rectifier's
+  inverters held closed while the reference was weak (see Rectifier).
 
 Clock comparator
 ----------------
@@ -285,6 +289,16 @@ Current in dropout stalled the start-up
   dropout region. A PMOS limiter from an ibias copy now caps the second stage
   near 5 uA, and the draw in dropout is at most 12 uA. The limiter costs about
   1 dB of 250 kHz rejection at vrect 2.0 V and 20 uA.
+
+Start-up hold at vrect 2.0 V with low passives
+  In the crossing run at ss, -40 C with resistors and capacitors low
+  (``make crossings``, reg_dc with 30 mismatch samples), 5 of the 30 samples
+  kept the pass device held off at vrect 2.0 V, and the deck stopped. The
+  detector releases at about 1.99 V at slow_cold on slow ramps (startup
+  bench), so mismatch and the low resistors push its release point above
+  the 2.0 V bottom of the rectified range. The whole circuit's vrect stayed
+  at 2.23 V or more in every sign-off run, so no whole-circuit row moved. It
+  is not mended yet and stands on the pending list.
 
 Loop probe
   The first cut put a 0 V source inside the cell to break the loop. The
@@ -463,3 +477,11 @@ Calibration at 5.0 V
   and field end. At fast_hot, 5.0 V and 0 uA the first settle then landed at
   5.056 V against an aim of 5.055 V (the settle deck alone in ngspice, outside
   signoff).
+
+Schematic faults need their netlists rebuilt
+  In the CI rehearsal the two circuit faults were not caught: signoff planted
+  each patch in a copy of the project but simulated the netlists that were
+  already built, so psrr and bias gave the unpatched figures (27.4 dB, 26.8 dB
+  and 31.2 dB of rejection under the Miller fault). Each schematic fault now
+  has ``build = "make -s netlists"``, which remakes the patched cell's
+  netlist in the copy.

@@ -114,9 +114,9 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed as netlists and waveforms, with short runs on a
-copy, and each finding below was reproduced before it was written. Cases
-FC4 to FC7, FC9, FC10 and CP3 are for the corner work that follows, and
-their last column says so.
+copy, and each finding below was reproduced before it was written. Figures
+in the last column come from the schematic, in the CI rehearsal named in the
+README unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -161,27 +161,37 @@ their last column says so.
      - At slow_cold, 5.0 V and 20 uA the rail reaches 1.960 V at start-up,
        over the 1.95 V rating of the logic cells.
      - serious
-     - A start-up limit on the regulator (corner work).
-     - whole bench rail_peak_v, run (1.963 V at slow_cold, 5.0 V and
-       20 uA, pending); startup bench not built yet
+     - A detector on the started bias holds the pass device off until
+       vrect can carry the loop, then releases it with the reference ramped
+       through an RC of about 50 us.
+     - startup bench (vrect ramped in 20 us, 100 us and 1 ms, 0 and 20 uA,
+       every corner, row startup_rail_peak at most 1.95 V), run; whole bench
+       rail_peak_v at every corner, run
    * - FC5
      - The second-stage limiter passes 1.76 uA at slow_cold on the real bias,
        so 24 uA collapses the rail at vrect 2.2 V.
      - serious
-     - Matched lengths and a limit of twice the worst drive (corner work).
-     - psrr, loop and reg_dc on the real bias; not changed yet
+     - The limiter is twenty copies of its mirror's input device, so width
+       and length match. It passes 3.56 uA at slow_cold and vrect 2.0 V,
+       2.1 times the 1.69 uA that 20 uA and the logic need there (design
+       notes).
+     - psrr, loop and reg_dc on the real bias at every corner, run
    * - FC6
      - The block benches feed an ideal 0.5 uA where the reference gives
        0.37 uA to 0.80 uA.
      - serious
-     - Every block bench instantiates bias_reference (corner work).
-     - loop, psrr, reg_dc, rectifier, clock; not changed yet
+     - loop, psrr, reg_dc, rectifier, startup and clock instantiate
+       bias_reference and feed their block from it.
+     - the same benches at every corner, run
    * - FC7
      - The clock bench drives the coil ends from behavioural sources and
        never sees the bridge, the switch or the modulator.
      - serious
-     - Rebuild it on the coil model and the analog IP (corner work).
-     - clock bench; not changed yet
+     - The clock bench runs the coil model and the analog front end on its
+       real bias, with mod toggled every 64 us and clk_carrier into the
+       logic's clkbuf_2, started near its settled tank.
+     - clock bench, 10 samples at 3.5 and 5.0 V (signoff runs mismatch rows
+       at tt), run
    * - FC8
      - stress_margin_v bounded the spread of four nodes, not a device
        voltage.
@@ -197,14 +207,18 @@ their last column says so.
      - The bias bench starts the core even with the kick device's gate on
        vss, so the start-up branch is never shown necessary.
      - serious
-     - Start from the zero-current state with vrect up (corner work).
-     - bias bench; not changed yet
+     - The bias bench also starts the core from the zero-current state with
+       vrect steady at 2.0 V and 5.0 V. The capacitive kick could not start
+       it there, so a weak DC branch replaced it.
+     - bias bench at every corner, run; [[fault]] startup_gate on
+       bias_startup, run
    * - FC10
      - Halving the Miller capacitor moved the phase margin by one degree.
      - moderate
-     - Plant the Miller current returned to a node tied to vrect (corner
-       work).
-     - [[fault]] on the rejection row; not built yet
+     - The planted fault returns the Miller capacitor to the damping node,
+       which its resistor ties to vrect, instead of the cascode source.
+     - [[fault]] miller_node on rejection, run; the model's rejection is not
+       built yet
 
 Review of the changed plan
 --------------------------
@@ -222,10 +236,11 @@ Review of the changed plan
      - A lower drive and a larger k put the reader's reflected conductance
        k^2 Q1/(w L2) across the tank and take the depth below 15%.
      - fatal
-     - The drive stays at 0.5 V. The modulator is sized for the tank and the
-       reflected conductance at the largest k (corner work).
-     - mod bench prints coupling_k and reflected_us, run; modulator sizing
-       not changed yet
+     - The drive stays at 0.5 V. The modulator's load is a resistor in
+       series with a diode-connected NMOS, sized for the tank and the
+       reflected conductance at the largest k, in three recorded attempts.
+     - mod bench prints coupling_k and reflected_us, and depth_pct at every
+       corner, run
    * - CP2
      - One correction of the affine law lands 3% off, and the defaults settle
        0.6% below the tight options, so field_low can fail.
@@ -240,8 +255,9 @@ Review of the changed plan
        the loop wakes, so a soft start of the reference alone cannot hold the
        rail under 1.95 V.
      - serious
-     - Hold the pass device off until the loop can run (corner work).
-     - startup bench; not built yet
+     - Hold the pass device off until the loop can run, then release it
+       with a ramped reference (FC4).
+     - startup bench at every corner, run
    * - CP4
      - Fifteen tight whole runs and the rebuilt clock and mod benches put CI
        at 55 to 70 minutes.
@@ -249,8 +265,8 @@ Review of the changed plan
      - The settle runs at the defaults and only the running part at the tight
        options. The mod bench starts near its settled tank. Bench and CI
        times are recorded in the README.
-     - CI time (83 minutes) and the slow_cold whole run time (25 minutes)
-       in the README, run
+     - CI time (91 minutes in the rehearsal of the corner work) and the
+       whole runs' times in the README, run
    * - CP5
      - Data timed from the settle's end instead of the release is sampled a
        bit early, and 1101 goes out as 1110.

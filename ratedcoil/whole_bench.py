@@ -27,8 +27,8 @@ WAVES = ["v(coil_a)", "v(coil_b)", "v(reader)", "v(vrect)", "v(vdd18)", "v(clk_c
 # and its change up to 5.0 V, against temperature, read from the calibrated
 # settles at each corner
 GUESS_TEMPERATURES = [-40, 27, 85]
-GUESS_CURRENT_UA = [6.8, 8.35, 13.4]
-GUESS_RISE_UA = [-1.5, 0.0, 3.4]
+GUESS_CURRENT_UA = [6.0, 8.8, 13.7]
+GUESS_RISE_UA = [-0.2, 0.45, 1.15]
 COIL_CURRENTS = {"il1": "i(l.xcoil.l1)", "il2": "i(l.xcoil.l2)"}
 DEVICE_NODE = re.compile(r"#[ds]?body\)$")
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"

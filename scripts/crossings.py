@@ -13,7 +13,7 @@ CONFIG = "benches/crossings.toml"
 # corner, what it crosses, conditions passed to signoff sim
 CROSSINGS = [
     ("ss_cold", "ss at -40 C with typical resistors and capacitors", []),
-    ("ff_hot_weak", "ff at 85 C with typical resistors and capacitors, weak field", ["--at", "coil_peak=3.5"]),
+    ("ff_hot", "ff at 85 C with typical resistors and capacitors, weak field", ["--at", "coil_peak=3.5"]),
     ("ss_cold_passives_low", "ss at -40 C with resistors and capacitors low", []),
     ("ff_hot_passives_high", "ff at 85 C with resistors and capacitors high", []),
 ]

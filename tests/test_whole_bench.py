@@ -4,7 +4,7 @@ from ratedcoil import whole_bench
 
 
 @pytest.mark.parametrize("coil_peak, temperature, current", [
-    (3.5, 27, 8.35), (5.0, 27, 8.35), (3.5, -40, 6.8), (5.0, -40, 5.3), (3.5, 85, 13.4), (5.0, 85, 16.8)])
+    (3.5, 27, 8.8), (5.0, 27, 9.25), (3.5, -40, 6.0), (5.0, -40, 5.8), (3.5, 85, 13.7), (5.0, 85, 14.85)])
 def test_first_guess_follows_the_corner_and_the_field(coil_peak, temperature, current):
     assert whole_bench.first_guess_ua(coil_peak, temperature) == pytest.approx(current)
 

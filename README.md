@@ -24,30 +24,47 @@ the data as load modulation on its own coil.
    +------------------------------------------------------------------+
 ```
 
+## Start-up
+
+From zero field the blocks come up in a fixed order. While the bias
+reference is off, the rectifier's blocking switch is held open and the
+reservoir charges through the switch's well diode, so the bridge cannot
+load the tank both ways. A weak DC branch starts the reference from any
+state, and once it runs the switch's comparator takes over. The regulator
+holds its pass device off until a detector on the started bias sees vrect
+high enough for the loop, then releases it with its reference ramped from
+zero through an RC of about 50 us, so the rail rises without passing the
+logic cells' 1.95 V rating. The logic stays in reset until rst_n is
+released (from the testbench, since an on-chip reset is not built yet).
+
 ## Results
 
 Every figure below comes from the schematic (xschem netlists, no layout yet)
-in the CI rehearsal of this revision (`signoff run signoff/frontend.toml` on a
-clean clone, through `.ci/run`); "all corners" means tt (27 C), slow_cold
-(ss, -40 C, R and C high) and fast_hot (ff, 85 C, R and C low). Rows that are
-not met are on the pending list in `signoff/pending`.
+in the CI rehearsal of this revision's circuits (`.ci/run` on a clean clone,
+`signoff run signoff/frontend.toml`, SIGNOFF FAIL only on the two circuit
+faults, whose fault runs had no `build` step and so simulated the unpatched
+netlists; every specification row was met or on the pending list). The
+corners are tt (27 C), slow_cold (ss, -40 C, R and C high) and fast_hot
+(ff, 85 C, R and C low). The block benches run on the real bias reference.
 
-| figure | limit | result | bench |
-|---|---|---|---|
-| settled modulation depth | 15% to 30% | 18.5% to 23.7% at tt, 21.4% to 26.4% at slow_cold, 13.6% to 18.5% at fast_hot (not met at 3.5 V and 20 uA) | mod, all corners, 3.5 and 5.0 V, 0 and 20 uA |
-| modulator on-conductance | | 3.4 to 4.2 uS at 3.5 V, 4.7 to 5.4 uS at 5.0 V | mod, all corners |
-| reader's reflected conductance | | 0.8 to 3.6 uS at 3.5 V, 1.5 to 6.7 uS at 5.0 V | mod, all corners |
-| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 26.4 dB at tt, 28.0 dB at slow_cold, 24.6 dB at fast_hot (not met), worst at vrect 2.0 V and 20 uA | psrr, all corners (ideal 0.5 uA bias) |
-| rejection at 3 kHz | | 52.9 dB or more | psrr, all corners |
-| regulator phase margin | at least 45 degrees | 64.2 degrees or more | loop, all corners, vrect 2.0 and 5.0 V, 0 and 20 uA |
-| regulator gain margin | at least 10 dB | 15.1 dB or more | loop, all corners |
-| rail over mismatch | 1.71 V to 1.89 V | 1.789 V to 1.812 V | reg_dc, tt, 30 samples |
-| quiescent current from vrect, logic idle | at most 20 uA | 11.1 uA at 3.5 V, 12.5 uA at 5.0 V | quiescent, tt |
-| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.026 V to 0.066 V | rectifier, all corners, 2.8 and 5.0 V |
-| rectifier reverse charge | at most 5% (own row) | 0.26% or less | rectifier, all corners |
-| bias start-up ratio | 0.9 to 1.1 | 0.9998 to 1.0000 | bias, all corners, 10 us and 1 ms ramps |
-| clock edges over mismatch | 0 missing or extra | 0 in every sample | clock (block level), tt, 10 samples at 3.5 and 5.0 V |
-| logic testbench failures and unknown outputs | 0 | 0 and 0 | logic (Icarus) |
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| settled modulation depth | 15% to 30% | 21.9% to 24.7% | 20.7% to 23.6% | 21.3% to 25.8% | mod, 3.5 and 5.0 V, 0 and 20 uA |
+| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 27.4 dB | 27.7 dB | 26.8 dB | psrr, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator phase margin | at least 45 degrees | 65.7 degrees | 69.0 degrees | 62.0 degrees | loop, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator gain margin | at least 10 dB | 14.4 dB | 12.4 dB | 14.8 dB | loop, worst of the same four |
+| rail peak at start-up | at most 1.95 V (own row) | 1.801 V | 1.801 V | 1.802 V | startup, vrect ramps of 20 us, 100 us and 1 ms, 0 and 20 uA |
+| bias start-up ratio | 0.9 to 1.1 | 0.9999 to 1.0000 | 1.0000 | 0.9999 to 1.0000 | bias, ramps and the zero-current state |
+| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.040 V to 0.043 V | 0.027 V to 0.036 V | 0.074 V to 0.086 V | rectifier, 2.8 and 5.0 V |
+| rectifier reverse charge | at most 5% (own row) | under 0.001% | 0.38% to 0.76% | under 0.001% | rectifier, 2.8 and 5.0 V |
+| quiescent current from vrect, logic idle | at most 20 uA | 11.7 uA at 3.5 V, 13.3 uA at 5.0 V | | | quiescent |
+| rail over mismatch | 1.71 V to 1.89 V | 1.783 V to 1.817 V | | | reg_dc, 30 samples at vrect 2.0 and 5.0 V, 0 and 20 uA |
+| clock edges over mismatch | 0 missing or extra | 0 in all 20 runs | | | clock, 10 samples at 3.5 and 5.0 V |
+| logic testbench failures and unknown outputs | 0 | 0 and 0 | | | logic (Icarus) |
+
+signoff runs the mismatch rows at tt only, and the quiescent row is bound at
+tt by the specification. The rejection, loop, rectifier and quiescent
+figures above are worst cases over the conditions named.
 
 The whole circuit (coil model, five analog blocks and the logic as kit-cell
 transistors, from zero field) in the same run, with mod checked half-bit by
@@ -55,47 +72,56 @@ half-bit in every run. The step column gives the smallest bit step less the
 drift, the drift and the scatter; a bit counts when its step exceeds ten
 times the scatter. The device margin is 5.5 V less the largest terminal
 voltage of any g5v0d10v5 device after the restart, and the stress margin
-also holds 1.95 V less the rail's peak:
+also holds 1.95 V less the rail's peak. The 3.2 V rows are the stretch
+point:
 
-| corner, condition | coil peak | rail min to max | ripple | rail peak | vrect min | bits | step, drift, scatter | device margin | stress margin |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 3.2 V, 20 uA | 3.181 V | 1.797 V to 1.803 V | 6.67 mV | 1.870 V | 2.44 V | 4 of 4 | 0.254%, 0.0172%, 0.0069% | 2.32 V | 0.080 V |
-| tt, 3.5 V, 0 uA | 3.475 V | 1.798 V to 1.802 V | 3.75 mV | 1.871 V | 2.68 V | 4 of 4 | 0.145%, 0.0152%, 0.0045% | 1.97 V | 0.079 V |
-| tt, 3.5 V, 20 uA | 3.480 V | 1.797 V to 1.803 V | 6.44 mV | 1.872 V | 2.63 V | 4 of 4 | 0.341%, 0.0171%, 0.0076% | 2.02 V | 0.078 V |
-| tt, 5.0 V, 0 uA | 5.117 V | 1.799 V to 1.802 V | 3.63 mV | 1.901 V | 3.80 V | 4 of 4 | 0.478%, 0.0415%, 0.0163% | 0.38 V | 0.049 V |
-| tt, 5.0 V, 20 uA | 5.139 V | 1.797 V to 1.803 V | 5.75 mV | 1.882 V | 3.85 V | 4 of 4 | 1.161%, 0.0751%, 0.0449% | 0.36 V | 0.068 V |
-| slow_cold, 3.2 V, 20 uA | 3.169 V | 1.797 V to 1.803 V | 6.01 mV | 1.866 V | 2.39 V | 4 of 4 | 0.220%, 0.0130%, 0.0046% | 2.25 V | 0.084 V |
-| slow_cold, 3.5 V, 0 uA | 3.460 V | 1.798 V to 1.801 V | 2.87 mV | 1.866 V | 2.72 V | 0 of 4 | 0.138%, 0.5300%, 0.1699% | 1.89 V | 0.084 V |
-| slow_cold, 3.5 V, 20 uA | 3.468 V | 1.797 V to 1.803 V | 5.56 mV | 1.881 V | 2.57 V | 4 of 4 | 0.281%, 0.0157%, 0.0060% | 1.94 V | 0.069 V |
-| slow_cold, 5.0 V, 0 uA | 5.081 V | 1.799 V to 1.802 V | 2.93 mV | 1.873 V | 3.71 V | 4 of 4 | 0.307%, 0.0649%, 0.0241% | 0.37 V | 0.077 V |
-| slow_cold, 5.0 V, 20 uA | 5.083 V | 1.798 V to 1.803 V | 5.05 mV | 1.963 V | 3.72 V | 4 of 4 | 0.851%, 0.0313%, 0.0143% | 0.34 V | -0.013 V |
-| fast_hot, 3.2 V, 20 uA | 3.186 V | 1.796 V to 1.805 V | 8.80 mV | 1.889 V | 2.48 V | 4 of 4 | 0.365%, 0.0122%, 0.0079% | 2.31 V | 0.061 V |
-| fast_hot, 3.5 V, 0 uA | 3.475 V | 1.798 V to 1.803 V | 5.40 mV | 1.879 V | 2.77 V | 4 of 4 | 0.245%, 0.0062%, 0.0025% | 2.02 V | 0.071 V |
-| fast_hot, 3.5 V, 20 uA | 3.472 V | 1.796 V to 1.805 V | 8.49 mV | 1.897 V | 2.70 V | 4 of 4 | 0.509%, 0.0094%, 0.0060% | 2.03 V | 0.053 V |
-| fast_hot, 5.0 V, 0 uA | 5.071 V | 1.798 V to 1.804 V | 5.35 mV | 1.906 V | 3.97 V | 4 of 4 | 0.863%, 0.0083%, 0.0048% | 0.43 V | 0.044 V |
-| fast_hot, 5.0 V, 20 uA | 5.072 V | 1.797 V to 1.804 V | 7.67 mV | 1.920 V | 3.95 V | 4 of 4 | 1.844%, 0.0128%, 0.0128% | 0.43 V | 0.030 V |
+| corner, condition | coil peak | rail min to max | ripple | rail peak | vrect min | bits | step, drift, scatter | device margin | stress margin | edge errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 3.2 V, 20 uA | 3.177 V | 1.797 V to 1.803 V | 6.21 mV | 1.803 V | 2.30 V | 4 of 4 | 0.326%, 0.0083%, 0.0035% | 2.32 V | 0.147 V | 0 |
+| tt, 3.5 V, 0 uA | 3.479 V | 1.798 V to 1.802 V | 3.83 mV | 1.804 V | 2.58 V | 4 of 4 | 0.175%, 0.0094%, 0.0028% | 2.02 V | 0.146 V | 0 |
+| tt, 3.5 V, 20 uA | 3.477 V | 1.797 V to 1.803 V | 5.82 mV | 1.803 V | 2.51 V | 4 of 4 | 0.409%, 0.0086%, 0.0034% | 2.02 V | 0.147 V | 0 |
+| tt, 5.0 V, 0 uA | 5.123 V | 1.799 V to 1.802 V | 3.65 mV | 1.802 V | 3.76 V | 4 of 4 | 0.556%, 0.0407%, 0.0177% | 0.38 V | 0.148 V | 0 |
+| tt, 5.0 V, 20 uA | 5.093 V | 1.797 V to 1.802 V | 5.09 mV | 1.802 V | 3.77 V | 4 of 4 | 1.266%, 0.0325%, 0.0205% | 0.41 V | 0.148 V | 0 |
+| slow_cold, 3.2 V, 20 uA | 3.170 V | 1.797 V to 1.802 V | 4.81 mV | 1.802 V | 2.39 V | 4 of 4 | 0.233%, -0.0153%, 0.0065% | 2.30 V | 0.148 V | 0 |
+| slow_cold, 3.5 V, 0 uA | 3.458 V | 1.798 V to 1.801 V | 2.82 mV | 1.801 V | 2.66 V | 4 of 4 | 0.108%, 0.0051%, 0.0015% | 2.04 V | 0.149 V | 0 |
+| slow_cold, 3.5 V, 20 uA | 3.460 V | 1.797 V to 1.802 V | 4.53 mV | 1.802 V | 2.60 V | 4 of 4 | 0.287%, -0.0132%, 0.0057% | 2.02 V | 0.148 V | 0 |
+| slow_cold, 5.0 V, 0 uA | 5.077 V | 1.799 V to 1.801 V | 2.87 mV | 1.801 V | 3.83 V | 4 of 4 | 0.357%, 0.0204%, 0.0072% | 0.42 V | 0.149 V | 0 |
+| slow_cold, 5.0 V, 20 uA | 5.070 V | 1.798 V to 1.802 V | 4.49 mV | 1.802 V | 3.82 V | 4 of 4 | 0.834%, 0.0074%, 0.0028% | 0.43 V | 0.148 V | 0 |
+| fast_hot, 3.2 V, 20 uA | 3.181 V | 1.796 V to 1.805 V | 8.57 mV | 1.805 V | 2.23 V | 4 of 4 | 0.593%, 0.0048%, 0.0025% | 2.32 V | 0.145 V | 0 |
+| fast_hot, 3.5 V, 0 uA | 3.463 V | 1.798 V to 1.803 V | 5.82 mV | 1.803 V | 2.50 V | 4 of 4 | 0.334%, 0.0053%, 0.0021% | 2.04 V | 0.147 V | 0 |
+| fast_hot, 3.5 V, 20 uA | 3.480 V | 1.796 V to 1.804 V | 8.01 mV | 1.804 V | 2.45 V | 4 of 4 | 0.715%, 0.0119%, 0.0069% | 2.02 V | 0.146 V | 0 |
+| fast_hot, 5.0 V, 0 uA | 5.104 V | 1.798 V to 1.804 V | 5.52 mV | 1.804 V | 3.63 V | 4 of 4 | 0.870%, 0.0230%, 0.0121% | 0.40 V | 0.146 V | 0 |
+| fast_hot, 5.0 V, 20 uA | 5.081 V | 1.797 V to 1.803 V | 6.64 mV | 1.803 V | 3.61 V | 4 of 4 | 1.896%, 0.0173%, 0.0129% | 0.42 V | 0.147 V | 0 |
 
-In every run mod followed the pattern in every half-bit, stayed low for the
-32 edges after the release, and no carrier cycle missed its clock edge. At
-slow_cold, 3.5 V and 0 uA the front end stalls in dropout near a 1.74 V coil
-peak until 0.66 ms, so the field still rises when the pattern starts and no
-step clears ten times the envelope's scatter. At slow_cold, 5.0 V and 20 uA
-the rail overshoots the logic cells' 1.95 V at start-up. Both are on the
-pending list. The worst device is the bridge or the modulator load, at about
-the coil peak from gate to drain. The plot of a tt run at 3.5 V and 20 uA
+Every binding row of the whole circuit is met at every corner: 4 of 4 bits,
+mod right in every half-bit and low for the 32 edges after the release, no
+carrier cycle without exactly one clock edge, the rail within 1.796 V to
+1.805 V and at most 8.6 mV of ripple. The worst device is a bridge transistor
+(xmna or xmpa of the rectifier), at about the coil peak from gate to drain.
+The plot of a tt run at 3.5 V and 20 uA
 (`doc/plots/whole_tt_3p5V_20uA.png`, drawn by `python3 -m ratedcoil.plots`
-from the run's whole.dat) shows the reader envelope's step, the coil, mod and
-the rail.
+from an earlier run's whole.dat, before the corner work) shows the reader
+envelope's step, the coil, mod and the rail.
 
-One whole run at slow_cold (3.5 V, 20 uA) took 25 minutes on one ngspice
-thread in the CI rehearsal, with eight runs on the eight cores: 7 minutes of
-settles at the default tolerances (three settles) and 18 minutes after the
-restart. The plan's aim is 10 minutes. The runs at fast_hot took 40 to
-63 minutes, because the blocking comparator chatters for about 200 ns in
-every carrier cycle there, which the tight tolerances resolve in steps of a
-nanosecond. The CI rehearsal took 83 minutes on 8 cores, over the 30-minute
-aim, for the same reason: the fifteen whole runs alone need about
-470 processor-minutes, and the fast_hot ones set the end.
+Each whole run is two ngspice runs on one thread. In the CI rehearsal, with
+eight runs on the eight cores, the settles at the default tolerances took
+4 to 6 minutes at tt and slow_cold at 3.5 V and up to 17 minutes at
+fast_hot, 5.0 V (three or four calibration settles), and the part after the
+restart took 16 to 20 minutes at tt and slow_cold and 29 to 39 minutes at
+fast_hot, where the blocking comparator chatters for about 200 ns in every
+carrier cycle. The plan's aim is 10 minutes a run. The rehearsal took
+91 minutes on 8 cores, over the 30-minute aim, because the fifteen whole
+runs alone need about 400 processor-minutes and the fast_hot ones set the
+end. After it, the calibration's first guess was taken from the rehearsal's
+calibrated settles, which removes one or two settles at fast_hot and tt at
+5.0 V. That change was not run through CI again.
+
+The crossings outside the sign-off corners (ss at -40 C with typical and
+with low passives, ff at 85 C with typical passives at the weak field and
+with high passives) are in `doc/crossings.rst`, from one `make crossings`
+run on the schematic. Every row that those runs judged was met. At ss,
+-40 C with low passives, 5 of 30 mismatch samples of reg_dc held the pass
+device off at vrect 2.0 V, which is on the pending list.
 
 ## Running it
 
@@ -115,6 +141,12 @@ half an hour on five cores):
 Run the tests of the measurement code:
 
     make test
+
+`make crossings` runs each block's benches at the crossings of process,
+temperature and passives that the three sign-off corners leave out (the
+corners are in `benches/crossings.toml`) and writes `doc/crossings.rst`,
+failures included. It takes about half an hour with four runs at once
+(JOBS=4).
 
 Two shorter checks are make targets too. `make logic-bench` runs the logic's
 self-checking testbench in Icarus. `make logic-count` runs the clock
@@ -137,7 +169,7 @@ logic as kit-cell transistors from zero field, in two ngspice runs that
    `benches/coupling.ctl` until the settled coil peak lands within 0.3% of
    its aim (1.1% inside the field row).
 2. `benches/whole_run.sp` restarts from the settled state at 0.72 ms (every
-   node voltage and both coil currents) with `chgtol=1e-17 trtol=0.5`,
+   node voltage and both coil currents) with `chgtol=1e-16 trtol=0.5`,
    releases rst_n at 0.844 ms, 32 carrier cycles before the 1.1 ms settle
    ends, sends 1101 with the data pin changing at mid-bit, and stops two
    carrier cycles after the fourth bit.
@@ -184,9 +216,9 @@ envelope's half-to-half scatter over the last 256 us before the first bit.
 | xschem/ | leaf schematics: rectifier, bias_reference, regulator, clock_comparator, modulator |
 | spice/ | top level and the coil model (a testbench fixture) |
 | rtl/ | tag_logic.sv |
-| scripts/ | logic synthesis and its conversion to a SPICE subcircuit of kit cells |
-| benches/ | ngspice testbenches and the logic testbench |
+| scripts/ | logic synthesis, its conversion to a SPICE subcircuit of kit cells, the crossing runs |
+| benches/ | ngspice testbenches, the logic testbench and the crossing corners |
 | ratedcoil/ | measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossing results and plots |
 | tests/ | pytest tests, cases/ written here, faults/ planted for sign-off |
