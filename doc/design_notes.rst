@@ -483,5 +483,6 @@ Schematic faults need their netlists rebuilt
   each patch in a copy of the project but simulated the netlists that were
   already built, so psrr and bias gave the unpatched figures (27.4 dB, 26.8 dB
   and 31.2 dB of rejection under the Miller fault). Each schematic fault now
-  has ``build = "make -s netlists"``, which remakes the patched cell's
-  netlist in the copy.
+  has ``build = "make -s -B netlists"``, which remakes every netlist in the
+  copy whatever the files' times, because a copied build folder can look
+  newer than the patched schematic.
