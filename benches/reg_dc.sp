@@ -8,11 +8,7 @@ vsource vref_source 0 1.2
 rsource vref_source vref 100k
 cvref vref 0 2p
 
-* bias reference and its other consumers
-xbias vrect 0 ibias_reg ibias_clk ibias_rect bias_reference
-xclk ibias_clk ibias_clk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
-xrect ibias_rect ibias_rect 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
-vprobe ibias_reg ibias 0
+.include benches/regulator_bias.spice
 
 x1 vrect vref vdd18 vdd18 ibias 0 regulator
 
@@ -20,11 +16,6 @@ x1 vrect vref vdd18 vdd18 ibias 0 regulator
 iload vdd18 0 {load*1u}
 ilogic vdd18 0 0.1u
 clogic vdd18 0 2p
-
-* Place the bias core near its running point, because the zero-current state is also a solution.
-* Start the regulator released, as after start-up, because its detector holds the pass device
-* off below about 2.1 V on a rising vrect.
-.nodeset v(xbias.gate_p)={vin-1.3} v(xbias.gate_n)=0.95 v(x1.hold)=0 v(x1.run)={vin}
 
 .control
 set num_threads=1
