@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic/tag_logic.spice
 
-.PHONY: all netlists logic logic-bench logic-count whole crossings test clean
+.PHONY: all netlists views logic logic-bench logic-count whole crossings test clean
 
 all: netlists logic
 
@@ -19,6 +19,17 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(abspath $(@D)) --netlist_filename $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# draw each leaf schematic as a PNG to look at
+VIEWS := $(CELLS:%=build/views/%.png)
+
+views: $(VIEWS)
+
+build/views/%.png: xschem/%.sch xschem/%.sym scripts/sheet_area.py
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command "xschem print svg $(abspath $(@:.png=.svg)) $$(python3 scripts/sheet_area.py $<)" $<
+	rsvg-convert -b white $(@:.png=.svg) | convert - -trim +repage -bordercolor white -border 20 $@
 
 logic: $(LOGIC)
 
@@ -63,7 +74,7 @@ logic-count: netlists logic
 	  tail -n +2 benches/logic_count.sp; } > $(COUNT_DIR)/run.sp
 	SPICE_USERINIT_DIR=$(COUNT_DIR) ngspice -b $(COUNT_DIR)/run.sp
 
-test:
+test: netlists
 	python3 -m pytest -v tests
 
 whole: all

@@ -486,3 +486,66 @@ Schematic faults need their netlists rebuilt
   has ``build = "make -s -B netlists"``, which remakes every netlist in the
   copy whatever the files' times, because a copied build folder can look
   newer than the patched schematic.
+
+Schematics
+----------
+
+Net names lost in the redraw
+  The first wired drawings of the bias reference, the clock comparator and
+  the modulator were the same circuits as the label-only sheets, but xschem
+  named every internal net that no label touched net1, net2 and so on. The
+  bias, clock, loop and whole benches probe internal nets by name (gate_p,
+  gate_n and start of the bias reference, div_a and div_b of the clock
+  comparator, run and hold of the regulator, vbridge of the rectifier), so
+  they would have lost their probes. Every internal net now carries its name
+  on a wire label (lab_wire), and a drawing test fails when a net name of
+  the earlier drawing is missing from a cell's netlist.
+
+pfets drawn upside down
+  In the label-only regulator, five pfets (M3, M4, M7, M10 and M11) carried
+  vrect or the upper net on their drain pin. Drawn to match that netlist pin
+  for pin, they stood on their heads, with the source arrow at the bottom.
+  Every device of these cells has one finger, so its drain and source
+  diffusions have the same area and perimeter and the kit's models are
+  symmetric. The drawing test therefore accepts a MOSFET with an odd finger
+  count whose drain and source are exchanged, and rejects the exchange at an
+  even count, and the pfets are drawn upright. Its first version tried the
+  exchange device by device in name order, so M7, met before the devices
+  that fix its nets, took the straight pairing of limit and n1 and M7L, M8
+  and M9 then failed. The comparison now pairs the nets through the devices
+  that cannot swap first and settles the swappable ones after them.
+
+Planted start-up fault on the wired sheet
+  Rewritten for the wired bias reference, the start-up gate fault first put a
+  gate_p label on XM10's gate while the wired gate_p net had no label, so the
+  label made a new net of its own. xschem then stopped with "undriven node:
+  gate_p" (exit code 10) and the fault's build failed before any bench ran.
+  With the net names on the wires the label joins the real gate_p, and the
+  bias bench at tt reads a start ratio of 3.4e-6 on the patched copy
+  (0.9999 unpatched).
+
+Figures move with the netlist's device order
+  The redrawn cells are the same circuits, but xschem writes their devices
+  in the order of the sheet, so ngspice builds its matrix in another order.
+  At the default tolerances, where the blocking comparator switches a
+  varying number of times, the mod bench at tt then calibrated to slightly
+  different couplings and read 21.8% to 24.4% of depth, against 21.8% to
+  24.7% from the earlier drawing's netlists (both through
+  ``signoff sim signoff/frontend.toml mod --corner tt``, the earlier
+  netlists in a scratch worktree). The psrr and loop benches at tt gave the
+  README's figures (27.4 dB, 65.7 degrees and 14.4 dB).
+
+Symbol pin directions
+  The symbols were first drawn with every pin inout. Where a redrawn sheet
+  marks a port as an input or an output (ipin, opin), xschem reports
+  "Unmatched subcircuit schematic pin direction" and exits with code 10 when
+  it netlists a schematic that places the symbol. Each symbol pin now takes
+  the direction of its port on the sheet.
+
+Sheet pictures
+  ``xschem -x --svg`` without a display has no font metrics, so its zoom
+  leaves long texts outside the picture, and ImageMagick's own SVG renderer
+  stops with "vector graphics nested too deeply" on the larger sheets. The
+  ``views`` target gives xschem the sheet's area from
+  ``scripts/sheet_area.py``, which allows for the texts, and renders the SVG
+  with rsvg-convert.

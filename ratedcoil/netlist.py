@@ -97,3 +97,132 @@ def read_devices(files, cell, path, nets):
     if cell not in library:
         raise ValueError(f"no subcircuit {cell} in {', '.join(map(str, files))}")
     return thick_oxide_devices(library, cell, path, [net.lower() for net in nets])
+
+
+PARAMETER = re.compile(r"(\S+?)=('[^']*'|\{[^}]*\}|\"[^\"]*\"|\S+)")
+
+
+@dataclass
+class Element:
+    """A device of a drawn cell: its nets in pin order, its model or value and its parameters."""
+
+    name: str
+    nets: tuple
+    model: str
+    parameters: dict
+
+
+def drawn_cell(text, source="netlist"):
+    """Ports and {name: Element} of the one cell in a netlist that xschem wrote."""
+    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+    cells = subcircuits(text)
+    if len(cells) != 1:
+        raise ValueError(f"{source}: {len(cells)} subcircuits, expected the one drawn cell")
+    (ports, body), = cells.values()
+    elements = {}
+    for line in body:
+        parameters = dict(PARAMETER.findall(line))
+        words = PARAMETER.sub(" ", line).split()
+        if words[0].startswith("."):
+            raise ValueError(f"{source}: control line inside the cell: {line}")
+        if len(words) < 3:
+            raise ValueError(f"{source}: device line without nets and model: {line}")
+        name = words[0]
+        if name in elements:
+            raise ValueError(f"{source}: device {name} appears twice")
+        elements[name] = Element(name, tuple(words[1:-1]), words[-1], parameters)
+    return ports, elements
+
+
+def symmetric_transistor(element):
+    """True for a MOSFET whose drain and source diffusions are drawn alike (odd nf)."""
+    if "fet" not in element.model or len(element.nets) != 4:
+        return False
+    try:
+        return int(element.parameters.get("nf", "1")) % 2 == 1
+    except ValueError:
+        return False
+
+
+def drawing_differences(before, after):
+    """How two netlists of one cell differ as circuits, a line each.
+
+    Devices are matched by name. Ports must keep their names and order, and
+    every other net may take a new name as long as one old net becomes exactly
+    one new net. A MOSFET with an odd finger count may have its drain and
+    source exchanged, since its two diffusions have the same area and
+    perimeter and the kit's models are symmetric.
+    """
+    (ports_before, old), (ports_after, new) = before, after
+    differences = []
+    if ports_before != ports_after:
+        differences.append(f"ports {' '.join(ports_before)} became {' '.join(ports_after)}")
+    for name in sorted(old.keys() - new.keys()):
+        differences.append(f"{name} is missing")
+    for name in sorted(new.keys() - old.keys()):
+        differences.append(f"{name} is new")
+
+    forward = {port: port for port in ports_before}
+    backward = {port: port for port in ports_before}
+
+    def joined(name, was_nets, now_nets, record):
+        problems = []
+        trial_forward, trial_backward = dict(forward), dict(backward)
+        for pin, (net_before, net_after) in enumerate(zip(was_nets, now_nets), 1):
+            if trial_forward.setdefault(net_before, net_after) != net_after:
+                problems.append(f"{name}: pin {pin} on {net_after}, "
+                                f"expected {trial_forward[net_before]} (earlier {net_before})")
+            elif trial_backward.setdefault(net_after, net_before) != net_before:
+                problems.append(f"{name}: pin {pin} joins {net_before} to "
+                                f"{trial_backward[net_after]} on {net_after}")
+        if record:
+            forward.update(trial_forward)
+            backward.update(trial_backward)
+        return problems
+
+    # fix the nets by the devices that cannot swap, then settle the swappable ones
+    common = sorted(old.keys() & new.keys(), key=lambda name: (symmetric_transistor(old[name]), name))
+    deferred = []
+    for name in common:
+        was, now = old[name], new[name]
+        if was.model != now.model:
+            differences.append(f"{name}: model {was.model} became {now.model}")
+        if was.parameters != now.parameters:
+            changed = sorted(key for key in was.parameters.keys() | now.parameters.keys()
+                             if was.parameters.get(key) != now.parameters.get(key))
+            differences.append(f"{name}: parameters {', '.join(changed)} differ")
+        if len(was.nets) != len(now.nets):
+            differences.append(f"{name}: {len(was.nets)} pins became {len(now.nets)}")
+        elif symmetric_transistor(was):
+            deferred.append(name)
+        else:
+            differences += joined(name, was.nets, now.nets, record=True)
+
+    def swapped(nets):
+        drain, gate, source, body = nets
+        return source, gate, drain, body
+
+    def settled(name, was_nets, now_nets):
+        """True when the pins need no net pairing that is not already made."""
+        return all(forward.get(net_before) == net_after
+                   for net_before, net_after in zip(was_nets, now_nets))
+
+    while deferred:
+        progress = False
+        for name in list(deferred):
+            was, now = old[name], new[name]
+            ways = [nets for nets in (now.nets, swapped(now.nets))
+                    if not joined(name, was.nets, nets, record=False)]
+            if len(ways) == 1 or any(settled(name, was.nets, nets) for nets in ways):
+                chosen = next((nets for nets in ways if settled(name, was.nets, nets)), ways[0])
+                joined(name, was.nets, chosen, record=True)
+            elif not ways:
+                differences += joined(name, was.nets, now.nets, record=True)
+            else:
+                continue
+            deferred.remove(name)
+            progress = True
+        if not progress:
+            name = deferred.pop(0)
+            joined(name, old[name].nets, new[name].nets, record=True)
+    return differences

@@ -62,6 +62,15 @@ corners are tt (27 C), slow_cold (ss, -40 C, R and C high) and fast_hot
 | clock edges over mismatch | 0 missing or extra | 0 in all 20 runs | | | clock, 10 samples at 3.5 and 5.0 V |
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | | | logic (Icarus) |
 
+These figures were made before the leaf schematics were redrawn with wires.
+The drawing tests show that every cell is the same circuit, but xschem now
+writes the devices in another order, and at ngspice's default tolerances
+that moves the figures a little. The mod bench at tt
+(`signoff sim signoff/frontend.toml mod --corner tt`, schematic) gave 21.8%
+to 24.4% on the redrawn cells against 21.8% to 24.7% from the earlier
+drawing's netlists run the same way, and the psrr and loop benches at tt gave the figures in
+the table.
+
 signoff runs the mismatch rows at tt only, and the quiescent row is bound at
 tt by the specification. The rejection, loop, rectifier and quiescent
 figures above are worst cases over the conditions named.
@@ -138,9 +147,20 @@ half an hour on five cores):
 
     make whole
 
-Run the tests of the measurement code:
+Run the tests of the measurement code and of the drawings:
 
     make test
+
+`make test` netlists the five leaf schematics first. Its drawing tests
+compare each cell's netlist with the netlist of the cell's earlier,
+label-only drawing (kept in `tests/cases/drawn_before/`), so a redraw that
+moves a device to another net, changes a size or loses a net name fails with
+the device or net named. They also place each cell's symbol in a scratch
+schematic and check that xschem netlists its pins in the top level's order.
+
+`make views` draws every leaf schematic to `build/views/CELL.png` with xschem,
+rsvg-convert (package librsvg2-bin) and ImageMagick, for reading a sheet
+without opening xschem.
 
 `make crossings` runs each block's benches at the crossings of process,
 temperature and passives that the three sign-off corners leave out (the
@@ -209,14 +229,33 @@ envelope's half-to-half scatter over the last 256 us before the first bit.
 | clk_bit | out | carrier divided by 32 (3.9 kbit/s) |
 | vss | ground | |
 
+## Leaf cells
+
+Each leaf cell is an xschem schematic drawn as a circuit, its blocks under
+short titles and each device's size and reason in a text beside it. Each
+cell has a symbol whose pins follow the top level's order, so you can place
+the cells in a testbench schematic with `xschem/` on xschem's library path
+(`--tcl "append XSCHEM_LIBRARY_PATH :$PWD/xschem"`).
+
+| cell | pins in order |
+|---|---|
+| rectifier | coil_a coil_b vrect ibias vss |
+| bias_reference | vrect vss ibias_reg ibias_clk ibias_rect |
+| regulator | vrect vref vdd18 sense ibias vss |
+| clock_comparator | coil_a coil_b vrect vdd18 ibias clk_carrier vss |
+| modulator | coil_a coil_b vrect mod vss |
+
+The regulator's sense pin is the top of its divider, tied to vdd18 in the
+top level. The modulator's vrect pin has no device inside.
+
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: rectifier, bias_reference, regulator, clock_comparator, modulator |
+| xschem/ | leaf schematics and their symbols: rectifier, bias_reference, regulator, clock_comparator, modulator |
 | spice/ | top level and the coil model (a testbench fixture) |
 | rtl/ | tag_logic.sv |
-| scripts/ | logic synthesis, its conversion to a SPICE subcircuit of kit cells, the crossing runs |
+| scripts/ | logic synthesis, its conversion to a SPICE subcircuit of kit cells, the crossing runs, the sheet area for `make views` |
 | benches/ | ngspice testbenches, the logic testbench and the crossing corners |
 | ratedcoil/ | measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
