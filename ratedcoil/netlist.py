@@ -99,7 +99,7 @@ def read_devices(files, cell, path, nets):
     return thick_oxide_devices(library, cell, path, [net.lower() for net in nets])
 
 
-PARAMETER = re.compile(r"(\S+?)=('[^']*'|\{[^}]*\}|\"[^\"]*\"|\S+)")
+PARAMETER = re.compile(rf"(\S+?)=({QUOTED.pattern}|\S+)")
 
 
 @dataclass
@@ -202,7 +202,7 @@ def drawing_differences(before, after):
         drain, gate, source, body = nets
         return source, gate, drain, body
 
-    def settled(name, was_nets, now_nets):
+    def settled(was_nets, now_nets):
         """True when the pins need no net pairing that is not already made."""
         return all(forward.get(net_before) == net_after
                    for net_before, net_after in zip(was_nets, now_nets))
@@ -213,8 +213,8 @@ def drawing_differences(before, after):
             was, now = old[name], new[name]
             ways = [nets for nets in (now.nets, swapped(now.nets))
                     if not joined(name, was.nets, nets, record=False)]
-            if len(ways) == 1 or any(settled(name, was.nets, nets) for nets in ways):
-                chosen = next((nets for nets in ways if settled(name, was.nets, nets)), ways[0])
+            if len(ways) == 1 or any(settled(was.nets, nets) for nets in ways):
+                chosen = next((nets for nets in ways if settled(was.nets, nets)), ways[0])
                 joined(name, was.nets, chosen, record=True)
             elif not ways:
                 differences += joined(name, was.nets, now.nets, record=True)

@@ -10,6 +10,9 @@ CHARACTER_HEIGHT = 50.0
 MARGIN = 60.0
 
 
+TEXT = re.compile(r"^T \{([^}]*)\} (-?[\d.]+) (-?[\d.]+) \S+ \S+ ([\d.]+) ([\d.]+)", re.MULTILINE)
+
+
 def sheet_area(text):
     xs, ys = [], []
     for line in text.splitlines():
@@ -22,11 +25,13 @@ def sheet_area(text):
             x, y = float(instance.group(1)), float(instance.group(2))
             xs += [x - 150, x + 150]
             ys += [y - 60, y + 60]
-        label = re.match(r"^T \{([^}]*)\} (-?[\d.]+) (-?[\d.]+) \S+ \S+ ([\d.]+) ([\d.]+)", line)
-        if label:
-            x, y, size = float(label.group(2)), float(label.group(3)), float(label.group(4))
-            xs += [x, x + len(label.group(1)) * CHARACTER_WIDTH * size]
-            ys += [y, y + CHARACTER_HEIGHT * size]
+
+    # a text may run over several lines
+    for label in TEXT.finditer(text):
+        lines = label.group(1).split("\n")
+        x, y, size = float(label.group(2)), float(label.group(3)), float(label.group(4))
+        xs += [x, x + max(map(len, lines)) * CHARACTER_WIDTH * size]
+        ys += [y, y + len(lines) * CHARACTER_HEIGHT * size]
     if not xs:
         raise SystemExit("sheet_area: no wire, instance or text found")
     return min(xs) - MARGIN, min(ys) - MARGIN, max(xs) + MARGIN, max(ys) + MARGIN
