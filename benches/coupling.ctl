@@ -1,4 +1,4 @@
-* Coupling calibration at the default tolerances
+* Coupling calibration
 *
 * Included by every coil-driven testbench after a .control block that sets
 *   cal_aim    settled coil peak to land on (V), within 0.3%
@@ -77,6 +77,7 @@ while cal_miss > 0.003
       let c_tank = (apeak - alast)/(kc - klast)
     end
     let sink = c_tank*kc - apeak
+    echo "calibration run $&cal_runs: sink fitted as $&sink A"
     let klast = kc
     let alast = apeak
     let root = c_tank*c_tank - 4*beta*cal_aim*(cal_aim*cal_gtank + sink)

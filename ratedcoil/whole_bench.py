@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SETTLE_DECK = ROOT / "benches/whole_settle.sp"
 RUN_DECK = ROOT / "benches/whole_run.sp"
 TOP_LEVEL = ROOT / "spice/ratedcoil_frontend.spice"
+BENCH_CIRCUIT = ROOT / "benches/whole_circuit.spice"
 DUT_NETS = "coil_a coil_b vrect vdd18 vref data rst_n clk_carrier clk_bit 0".split()
 # Restart well before the release, so that the step from the default to the tight
 # tolerances (about 0.03% on the reader envelope, decaying in about 40 us) has
@@ -77,13 +78,32 @@ def first_guess_ua(coil_peak, temperature):
     return current + (coil_peak - 3.5) / 1.5 * np.interp(temperature, GUESS_TEMPERATURES, GUESS_RISE_UA)
 
 
-def state_lines(settle, restart):
-    """.ic lines and inductor currents of the settled state at the last point at or before restart."""
+def source_nodes(text):
+    """Nodes that the top level's voltage sources drive, in lower case, ground left out."""
+    nodes, depth = set(), 0
+    for line in netlist.logical_lines(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0].startswith("v") and len(words) > 2:
+            nodes.update(word for word in words[1:3] if word not in ("0", "gnd"))
+    return nodes
+
+
+def state_lines(settle, restart, driven=()):
+    """.ic lines and inductor currents of the settled state at the last point at or before restart.
+
+    Nodes in driven are left out, because KLU refuses an .ic on a node that an
+    ideal source drives, and the source sets it anyway.
+    """
     time = settle["time"]
     index = int(np.searchsorted(time, restart, side="right")) - 1
     if index < 1:
         raise BenchError(f"the settle has no point before {restart:g} s")
-    nodes = [name for name in settle if name.startswith("v(") and not DEVICE_NODE.search(name)]
+    nodes = [name for name in settle if name.startswith("v(") and not DEVICE_NODE.search(name)
+             and name[2:-1] not in driven]
     lines = [f".ic {name}={settle[name][index]:.9g}" for name in nodes]
     currents = {key: float(settle[vector][index]) for key, vector in COIL_CURRENTS.items()}
     return time[index], lines, currents
@@ -105,16 +125,17 @@ def main():
     guess = [f".param cal_quiescent_ua={first_guess_ua(coil_peak, temperature):.3g}"]
 
     try:
-        # settle from zero field at the default tolerances, logic in reset
+        # settle from zero field, logic in reset
         log = simulate(folder, "settle", compose(SETTLE_DECK, header, cells, conditions + guess))
-        coupling, default_peak = logged(log, "coupling_k"), logged(log, "coil_peak_default_v")
+        coupling, settle_peak = logged(log, "coupling_k"), logged(log, "coil_peak_settle_v")
         settle = read_raw(folder / "settle.raw")
-        restart, initial, currents = state_lines(settle, RESTART)
+        driven = source_nodes(BENCH_CIRCUIT.read_text())
+        restart, initial, currents = state_lines(settle, RESTART, driven)
 
         # run the logic from the settled state at the tight tolerances
         devices = netlist.read_devices([cells, TOP_LEVEL], "ratedcoil_frontend", "xdut", DUT_NETS)
-        stress_nodes = sorted({f"v({net})" for device in devices for net in (device.drain, device.gate, device.source)
-                               if net != "0"})
+        stress_nodes = sorted({f"v({net})" for device in devices
+                               for net in (device.drain, device.gate, device.source, device.body) if net != "0"})
         saves = [f".save {' '.join(WAVES)}"] + [f".save {node}" for node in stress_nodes]
         restart_params = [f".param kc={coupling:.9g} tshift={restart:.12g} il1={currents['il1']:.9g} "
                           f"il2={currents['il2']:.9g}"]
@@ -129,7 +150,7 @@ def main():
         print(f"whole: {error}", file=sys.stderr)
         return 1
 
-    values = {"coil_target_v": coil_peak, "coupling_k": coupling, "coil_peak_default_v": default_peak, **values}
+    values = {"coil_target_v": coil_peak, "coupling_k": coupling, "coil_peak_settle_v": settle_peak, **values}
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -27,8 +27,20 @@ def joined(settle, run, restart, name):
     return time[keep], values[keep]
 
 
+def split_at(settle, run, restart):
+    """The settle up to restart and the run with its time shifted by restart, as two tables."""
+    before = column(settle, "time") <= restart
+    first = {name: np.asarray(values)[before] for name, values in settle.items()}
+    second = {name: (np.asarray(values) + restart if name == "time" else values) for name, values in run.items()}
+    return [first, second]
+
+
 def device_stress(parts, devices):
-    """Largest |Vgs|, |Vgd| or |Vds| of any device over the parts: (volts, device, pair, time)."""
+    """Largest voltage across any terminal pair of any device over the parts: (volts, device, pair, time).
+
+    The pairs are gate-source, gate-drain, drain-source, gate-body, source-body
+    and drain-body.
+    """
     worst = (-1.0, None, None, None)
     for table in parts:
         time = column(table, "time")
@@ -38,7 +50,10 @@ def device_stress(parts, devices):
 
         for device in devices:
             drain, gate, source = voltage(device.drain), voltage(device.gate), voltage(device.source)
-            for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
+            body = voltage(device.body)
+            pairs = (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source),
+                     ("gb", gate - body), ("sb", source - body), ("db", drain - body))
+            for pair, difference in pairs:
                 index = int(np.argmax(np.abs(difference)))
                 if abs(difference[index]) > worst[0]:
                     worst = (float(abs(difference[index])), device.name, pair, float(time[index]))
@@ -93,12 +108,10 @@ def figures(settle, run, restart, devices, log_to=None):
     # settled field, rail and rectified node while the logic runs
     _, settled = measure.window(time, coil, first_bit - 100e-6, first_bit)
     _, running = measure.window(time, rail, release, end)
-    # judge device voltages over the run at the tight tolerances alone
-    # At the default tolerances the settle's trapezoidal steps put one-point
-    # spikes of several volts on small nodes at fast gate edges. The rail, on
-    # its large capacitor, is free of them and is judged from zero field.
-    volts, device, pair, when = device_stress([run], devices)
-    when += restart
+
+    # judge start-up and device voltages from zero field
+    _, starting = measure.window(time, np.abs(coil), 0, restart)
+    volts, device, pair, when = device_stress(split_at(settle, run, restart), devices)
     rail_peak = rail.max()
     if log_to is not None:
         print(f"whole: mod halves {halves}, early mod {early}, steps less the drift of {100 * drift:.4f}% "
@@ -106,6 +119,7 @@ def figures(settle, run, restart, devices, log_to=None):
         print(f"whole: worst device {device}, |v{pair}| {volts:.3f} V at {1e3 * when:.4f} ms", file=log_to)
     return {
         "coil_peak_v": settled.max(),
+        "start_coil_peak_v": starting.max(),
         "rail_min_v": running.min(),
         "rail_max_v": running.max(),
         "rail_peak_v": rail_peak,

@@ -36,3 +36,25 @@ def test_device_stress_needs_devices_and_their_nets():
         whole_post.device_stress([table([0, 1], d=[0, 1])], [])
     with pytest.raises(WaveformError, match="no vector v\\(x\\)"):
         whole_post.device_stress([table([0, 1], d=[0, 1])], [Device("xm1", "nfet", "d", "x", "0", "0")])
+
+
+
+def test_device_stress_fails_a_device_stressed_only_gate_to_body():
+    time = [0, 1, 2]
+    parts = [table(time, d=[0, 6.0, 0.2], g=[0, 6.0, 0.2], s=[0, 6.0, 0.2], w=[0, 0, 0])]
+    devices = [Device("xm1", "nfet", "d", "g", "s", "w")]
+    volts, device, pair, when = whole_post.device_stress(parts, devices)
+    assert (volts, device, pair, when) == (pytest.approx(6.0), "xm1", "gb", 1.0)
+    assert whole_post.DEVICE_RATING - volts < 0
+
+
+def test_split_at_keeps_the_settle_to_the_restart_and_shifts_the_run():
+    settle = table([0, 1, 2, 3], a=[0, 7.0, 1, 9.0])
+    run = table([0, 0.5, 1], a=[1, 1, 6.5])
+    first, second = whole_post.split_at(settle, run, 2)
+    assert list(first["time"]) == [0, 1, 2] and list(first["v(a)"]) == [0, 7.0, 1]
+    assert list(second["time"]) == [2, 2.5, 3] and list(second["v(a)"]) == [1, 1, 6.5]
+    devices = [Device("xm1", "nfet", "a", "0", "0", "0")]
+    assert whole_post.device_stress([first, second], devices) == (pytest.approx(7.0), "xm1", "gd", 1.0)
+    assert whole_post.device_stress([second, first], devices) == (pytest.approx(7.0), "xm1", "gd", 1.0)
+    assert whole_post.device_stress([second], devices) == (pytest.approx(6.5), "xm1", "gd", 3.0)
