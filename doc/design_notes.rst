@@ -442,10 +442,45 @@ Spikes in the settle at the default tolerances
   5.1 V in every cycle. Gear integration or a damped trapezoid (xmu of 0.49)
   in the settle removes the ringing but lowers the settled coil peak by 1.4%
   and 5.4%, which the calibration cannot carry into the tight part. Device
-  voltages are therefore judged over the part at the tight tolerances, and
-  the rail's peak, which sits on its large capacitor, over the whole run from
-  zero field. Device voltages during start-up at the tight tolerances are not
-  judged yet, and are on the pending list.
+  voltages were therefore judged over the part at the tight tolerances only,
+  which left the start-up unjudged.
+
+Settle at trtol=1
+  The whole circuit was run from zero field at a fixed coupling (tt, 3.5 V,
+  20 uA, kc 0.0270, plain ngspice, every node saved, circuit as it stood
+  before the blocking comparator and the soft start were mended) under four
+  integrations. The table gives the coil's start-up peak, the worst terminal
+  voltage of any g5v0d10v5 device over the first 0.3 ms, and the analysis
+  time for each simulated millisecond.
+
+  ================================  ==========  ============================  ========
+  integration                       coil peak   worst device voltage          s / ms
+  ================================  ==========  ============================  ========
+  defaults (trapezoidal, trtol 7)   4.267 V     7.99 V, xmhsw ds, one point   183
+  method=gear                       4.243 V     4.243 V, bridge               262
+  trtol=1                           4.275 V     4.275 V, bridge               276
+  chgtol=1e-16 trtol=0.5            4.279 V     4.279 V, bridge               526
+  ================================  ==========  ============================  ========
+
+  At the defaults the source of xmhsw (nh, left floating while the
+  hysteresis switch is off) jumped to 7.4 V for one time point at 157.65 us,
+  and again at 414 us and 762 us. Gear has no spikes but damps the tank: its
+  settled coil peak at 1.1 ms was 1.8% below the trapezoid's, and its
+  start-up peak 0.8% below the tight options. With trtol=1 the spikes are
+  gone and the figures lie within 4 mV of the tight options at half their
+  cost, so the settle runs at trtol=1 and device voltages are judged from
+  zero field on it and on the run after the restart. In the whole bench at
+  tt, 3.5 V and 20 uA (``signoff sim``, schematic) the tight part then
+  settled 0.09% above the settle, against 0.6% above a settle at the
+  defaults.
+
+KLU in the whole-circuit decks
+  Both decks run on KLU. At tt, 3.5 V and 20 uA the part after the restart
+  took 13.1 minutes against 16 to 20 minutes on Sparse in the CI rehearsal
+  of the corner work, with 1101 sent right, 5.83 mV of ripple and the rail
+  at 1.797 V to 1.803 V (``signoff sim``, schematic, on a shared machine).
+  KLU refuses an .ic on a node that an ideal source drives, so the restart
+  leaves the bench's source nodes out of its .ic list.
 
 Testbenches
 -----------
