@@ -34,45 +34,39 @@ let cal_gtank = 11.8e-6
 set cal_step = 20n
 set cal_stop = 1.1m
 set cal_end = 1.1m
-set cal_saves = ( v(coil_a) v(coil_b) v(vrect) v(x1.vbridge) v(level) @m.x1.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id] )
+set cal_saves = ( v(coil_a) v(coil_b) v(vrect) v(x1.vbridge) v(x1.gate) v(level)
++ v(x1.na) v(x1.n1) v(x1.n2) v(x1.nu1)
++ @m.x1.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.x1.xma.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmup.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.x1.xmi1p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmi2p.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.x1.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] )
 .endc
 
 .include benches/coupling.ctl
 
 .control
-* settled peak
-let vab = v(coil_a) - v(coil_b)
-let settled = -1
-meas tran settled max vab from=1.0m to=1.1m > /dev/null
+set figure_prefix = ""
+.endc
 
-* split the switch current into its two directions
-* The kit reports the magnitude of the channel current whichever way it
-* flows, so the direction is taken from the voltage across the switch.
-let vrmax = -1
-let qforward = -1
-let qreverse = -1
-meas tran vrmax max v(vrect) from=1.02m to=1.1m > /dev/null
-let iswitch = @m.x1.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
-let iforward = iswitch*(v(x1.vbridge) gt v(vrect))
-let ireverse = iswitch*(v(x1.vbridge) le v(vrect))
-meas tran qforward integ iforward from=1.02m to=1.1m > /dev/null
-meas tran qreverse integ ireverse from=1.02m to=1.1m > /dev/null
-if settled < 0 or vrmax < 0 or qforward <= 0 or qreverse < 0
-  echo "error: a measurement found no event"
-  quit 1
-end
+.include benches/rectifier_measure.ctl
 
-* report per cycle, over ten cycles
-let drop = settled - vrmax
-let qf = qforward/10*1e12
-let qr = qreverse/10*1e12
-let pct = 100*qreverse/qforward
-echo "kc = $&kc"
-echo "coil_peak_v = $&settled"
-echo "drop_v = $&drop"
-echo "forward_charge_pc = $&qf"
-echo "reverse_charge_pc = $&qr"
-echo "reverse_pct = $&pct"
+* light load
+* The whole circuit with no rail load draws about 10 uA from vrect, where the
+* switch conducts for a shorter time at a smaller current than at 45 uA. The
+* same field level is settled again at 10 uA with its own calibration, and
+* its figures are printed with the prefix light_.
+.control
+let cal_aim = v(level)[0]
+alterparam vrect_load_ua = 10
+let cal_sink = 2*(10 + 3)*1e-6
+set figure_prefix = "light_"
+.endc
+
+.include benches/coupling.ctl
+
+.include benches/rectifier_measure.ctl
+
+.control
 quit 0
 .endc
 
