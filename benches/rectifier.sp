@@ -35,11 +35,11 @@ set cal_step = 20n
 set cal_stop = 1.1m
 set cal_end = 1.1m
 set cal_saves = ( v(coil_a) v(coil_b) v(vrect) v(x1.vbridge) v(x1.gate) v(level)
-+ v(x1.na) v(x1.n1) v(x1.n2) v(x1.nu1)
++ v(x1.na) v(x1.n1) v(x1.n2) v(x1.nu1) v(x1.nh)
 + @m.x1.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.x1.xma.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmup.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.x1.xmi1p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmi2p.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.x1.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] )
++ @m.x1.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmhys.msky130_fd_pr__pfet_g5v0d10v5[id] )
 .endc
 
 .include benches/coupling.ctl

@@ -24,17 +24,18 @@ meas tran qreverse integ ireverse from=1.02m to=1.1m > /dev/null
 
 * add up the comparator's current from vrect
 * The cell has a single vrect pin, so the schematic's devices whose source
-* sits on vrect are summed: the comparator's reference diode and pull-up,
-* both inverters' pull-ups and the top of the pull-up stack. A drawn cell's
-* devices are renumbered, so this list holds for the schematic only. Each
-* magnitude takes its sign from the device's own drain to vrect, because the
-* solver rings on the gate for a while after each edge and swings the
-* drain of xmi2p either side of vrect at every step.
+* sits on vrect are summed: the comparator's reference diode, pull-up and
+* hysteresis source, both inverters' pull-ups and the top of the pull-up
+* stack. A drawn cell's devices are renumbered, so this list holds for the
+* schematic only. Each magnitude takes its sign from the device's own drain
+* to vrect, because the solver rings on the gate for a while after each edge
+* and swings the drain of xmi2p either side of vrect at every step.
 let icomparator = @m.x1.xma.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.na)) - (v(vrect) lt v(x1.na)))
 let icomparator = icomparator + @m.x1.xmup.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.n1)) - (v(vrect) lt v(x1.n1)))
 let icomparator = icomparator + @m.x1.xmi1p.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.n2)) - (v(vrect) lt v(x1.n2)))
 let icomparator = icomparator + @m.x1.xmi2p.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.gate)) - (v(vrect) lt v(x1.gate)))
 let icomparator = icomparator + @m.x1.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.nu1)) - (v(vrect) lt v(x1.nu1)))
+let icomparator = icomparator + @m.x1.xmhys.msky130_fd_pr__pfet_g5v0d10v5[id]*((v(vrect) gt v(x1.nh)) - (v(vrect) lt v(x1.nh)))
 let qcomparator = -1
 meas tran qcomparator integ icomparator from=1.02m to=1.1m > /dev/null
 if settled < 0 or vrmax < 0 or qforward <= 0 or qreverse < 0 or qcomparator < 0

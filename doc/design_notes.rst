@@ -139,11 +139,151 @@ Driver crowbar current
   A 12u/3u output inverter drew 11 uA from vrect at 5 V while its input
   slewed. Smaller, skewed inverters brought this to about 1 uA.
 
-Chatter after turn-off at fast_hot and 5.0 V (open)
-  After turn-off the comparator loop holds the switch half-on for about
-  250 ns, which costs about 5.6 uA from vrect, over the 1 uA comparator
-  budget. Drop and reverse charge still pass. Hysteresis current on the
-  comparator's first stage cures it at tt but not at fast_hot.
+Chatter after turn-off at fast_hot
+  In the whole-circuit runs at fast_hot and 5.0 V the comparator held the
+  switch half on for about 250 ns after each turn-off. The rectifier bench now
+  counts the switch's turn-offs with a Schmitt rule on its gate drive
+  v(vrect) - v(gate) (off below 0.5 V after having risen above 1.0 V) and
+  settles each field level again at 10 uA, where the whole circuit with no
+  rail load sits. On the unchanged circuit it read:
+
+  ========== ====== ========================= ========== ========================= ==========
+  corner     peak   turn-offs a cycle, 45 uA  comparator turn-offs a cycle, 10 uA  comparator
+  ========== ====== ========================= ========== ========================= ==========
+  tt         2.8 V  2 (1 and 1)               0.54 uA    2 (1 and 1)               0.46 uA
+  tt         5.0 V  2 (1 and 1)               1.75 uA    2.3 (1.1 and 1.2)         1.27 uA
+  slow_cold  2.8 V  2 (1 and 1)               0.41 uA    2 (1 and 1)               0.36 uA
+  slow_cold  5.0 V  2 (1 and 1)               0.98 uA    2 (1 and 1)               0.94 uA
+  fast_hot   2.8 V  16.5 (8.9 and 7.6)        1.53 uA    12.9 (6.4 and 6.5)        1.33 uA
+  fast_hot   5.0 V  18.5 (9.5 and 9.0)        3.77 uA    11.3 (5.4 and 5.9)        3.59 uA
+  ========== ====== ========================= ========== ========================= ==========
+
+  The two figures in brackets are the turn-offs with coil_a high and with
+  coil_b high. Drop and reverse charge passed throughout, and the fast_hot
+  runs took 3.5 minutes against 2 minutes at slow_cold.
+
+  The cause is the comparator's turn-off point, which sat above the switch's
+  own drop. With vrect held at 2.7 V or 4.9 V and vbridge ramped slowly
+  through it (scratch deck, real bias reference), the switch opened at
+  +4 mV to +5 mV at slow_cold, +15 mV to +16 mV at tt and +26 mV to +28 mV
+  at fast_hot. Msw has about 102 ohm at full drive at 85 C, so at fast_hot
+  it must carry about 270 uA before its drop reaches the turn-off point. A
+  fully closed switch carries less than that for about four fifths of each
+  conduction at 10 uA and half of it at 45 uA, and over that time it looks
+  like a reverse current to the comparator, which starts to open it.
+  The loop from n1 through both inverters, the switch and vbridge then held
+  vbridge about 60 mV above vrect with a gate drive of 0.8 V to 1.8 V and
+  rang, while both inverters drew crowbar current. Mhsw took its gate from
+  the switch gate, which never fell far enough to remove the hysteresis. The
+  spread of the turn-off point came from the 12:1 and 2:1 mirrors Mup:Md and
+  Mdn:Mc, each built from devices of unequal width (24u against 2u, 2u against
+  1u), whose narrow-width shifts move with the corner. The switch gate's edge
+  kicking vbridge through Msw is not the cause: Msw has about 35 fF from gate
+  to vbridge at fast_hot, so a 5 V edge moves 0.17 pC, under 1 mV on the coil's
+  344 pF to which the bridge PMOS ties vbridge. What does kick vbridge is the
+  bridge's own drop: when the switch opens with current still flowing,
+  vbridge steps up by that current times the bridge's resistance, 20 mV to
+  30 mV at fast_hot for 80 uA to 100 uA.
+
+  The attempts, in scratch decks at the bench's calibrated couplings:
+
+  1. Mhsw gated by n1, the first stage's own output, on the old sizes: 8.9
+     turn-offs a cycle at fast_hot, 5.0 V, 10 uA, since the turn-off point
+     stayed at +28 mV.
+  2. Mup cut to 12u and to 6u with the old widths: no width kept both ends.
+     With 12u the turn-off points were -5 mV at slow_cold and +12 mV at
+     fast_hot, and reverse charge at slow_cold, 2.8 V, 45 uA reached 6.2%.
+     With 6u they were -11 mV and -2 mV, and reverse charge reached 11.8%.
+  3. Mdn as two 1u fingers like Mc and Mup as three 2u fingers like Md: the
+     turn-off points became +5 mV, +8.5 mV and +12 mV at slow_cold, tt and
+     fast_hot. With the n1-gated hysteresis, 2.2 turn-offs a cycle at
+     fast_hot, 5.0 V, 45 uA: the switch opened at n1 near 0.8 V, the first
+     inverter's trip point at fast_hot, before the first stage had latched,
+     and the bridge's step on vbridge closed it again.
+  4. The first inverter's pull-down cut to 0.42u/2u (trip point 1.0 V to
+     1.7 V) and the hysteresis raised to 1.5 times the bias: two turn-offs in
+     the scratch runs and in eleven of the bench's twelve conditions, but the
+     bench at slow_cold, 5.0 V, 10 uA read 2.1. There the switch closed at
+     n1 = 1.7 V while the n1-gated hysteresis was still half on, vbridge fell
+     from 112 mV to 22 mV above vrect before n1 reached 1 V, and the switch
+     opened again 70 ns after it had closed.
+  5. Hysteresis gated by n1 and by the switch gate in series: two turn-offs,
+     but reverse charge at slow_cold, 5.0 V, 10 uA rose to 4.6%, because the
+     hysteresis then engages only once the gate rises. With the first
+     inverter at 0.42u/1u or 2u/0.5u it read 2.1 or 2.2 turn-offs. Splitting
+     the hysteresis, a third on n1 and the rest on the gate, gave 7.5 at
+     fast_hot, 5.0 V, 10 uA.
+  6. The hysteresis as a PMOS current into n1 (below), with the tails at
+     1u/4u: two turn-offs in all twelve runs, reverse charge at most 0.35%,
+     but 1.19 uA from vrect at fast_hot, 5.0 V, 45 uA. Tails of 1u/8u gave
+     0.88 uA but 5.4% reverse charge at slow_cold, 5.0 V, 10 uA. Tails of
+     1u/6u give 0.97 uA and 2.6%, and were kept.
+
+  The fix matches the mirrors and moves the hysteresis to n1. Mdn is two 1u
+  fingers and Mup three 2u fingers, so the switch opens at +4 mV (slow_cold),
+  +7 mV (tt) and +10 mV (fast_hot), below its on-state drop. Mhys is now a
+  PMOS of five 2u/1u fingers whose gate sits on na, so it carries five times
+  Ma's current, and Mhsw is a 0.42u/4u PMOS switch gated by n2. While the
+  switch is open, the pair feeds that current into n1 and holds the turn-on
+  point at 38 mV to 40 mV (slow_cold), 49 mV to 51 mV (tt) and 59 mV to
+  62 mV (fast_hot) above vrect. At turn-off n2 falls before the gate rises,
+  so the hysteresis is in place before the switch opens and the bridge's step
+  arrives. At turn-on Mhsw needs 1.26 V to 1.50 V of gate drive to pass
+  0.4 uA, while Mi2p still passes 8 uA, what Mst lets Mi2n sink at tt, down
+  to 0.95 V to 1.26 V, so the hysteresis is gone before the gate falls. The
+  tails are 1u/6u (about 0.17 uA each at tt), and the old NMOS hysteresis
+  pair from nb is gone. The first inverter keeps its 2u/0.5u pull-down, whose
+  trip point is 0.7 V to 1.05 V.
+
+  ========== ====== ======= ========= ========================= ========== ======= ========= =========== ==========
+  corner     peak   drop    reverse   turn-offs a cycle, 45 uA  comparator drop,   reverse,  turn-offs,  comparator,
+                                                                            10 uA   10 uA     10 uA       10 uA
+  ========== ====== ======= ========= ========================= ========== ======= ========= =========== ==========
+  tt         2.8 V  0.042 V under     2 (1 and 1)               0.42 uA    0.028 V under     2 (1 and 1) 0.38 uA
+                            0.001%                                                 0.001%
+  tt         5.0 V  0.031 V under     2 (1 and 1)               0.81 uA    0.035 V under     2 (1 and 1) 0.71 uA
+                            0.001%                                                 0.001%
+  slow_cold  2.8 V  0.036 V 0.52%     2 (1 and 1)               0.34 uA    0.025 V 1.77%     2 (1 and 1) 0.30 uA
+  slow_cold  5.0 V  0.027 V 0.64%     2 (1 and 1)               0.73 uA    0.034 V 2.53%     2 (1 and 1) 0.64 uA
+  fast_hot   2.8 V  0.045 V under     2 (1 and 1)               0.56 uA    0.029 V under     2 (1 and 1) 0.51 uA
+                            0.001%                                                 0.001%
+  fast_hot   5.0 V  0.034 V under     2 (1 and 1)               0.96 uA    0.031 V under     2 (1 and 1) 0.88 uA
+                            0.001%                                                 0.001%
+  ========== ====== ======= ========= ========================= ========== ======= ========= =========== ==========
+
+  Each corner's bench now takes 1.5 to 1.8 minutes with both loads. At a
+  5.1 V peak the bench also reads two turn-offs at every corner and load.
+  The mod bench at fast_hot gives 23.8% to 27.5% depth against 21.3% to
+  25.3% on the old rectifier, since the rectifier no longer loads the tank
+  through a half-on switch and the calibration needs a smaller coupling.
+  The clock bench at fast_hot (nominal sample, 3.5 V and 5.0 V) has no edge
+  errors, and the quiescent bench at tt reads 11.6 uA and 12.7 uA.
+
+  Every terminal pair of every g5v0d10v5 device in the rectifier and the
+  bias reference, body included, stays under 5.11 V at a 5.1 V peak
+  (scratch decks at the bench's 5.1 V couplings, 45 uA and 10 uA, every
+  corner, Gear integration). The largest is the coil peak itself, across
+  gate and source of xmpa or xmpb. The largest inside the comparator is
+  5.10 V from drain to source of xmi2n. With the bench's trapezoidal 20 ns
+  steps at fast_hot, one-step spikes on n2 after each edge put up to 5.56 V
+  between n2 and n1, which Gear does not reproduce.
+
+  The start-up from zero field is unchanged. In a scratch deck of the analog
+  front end at slow_cold, 3.5 V, 0 uA and a fixed coupling of 0.01378, the
+  switch drive stayed under 0.3 V for the first 100 us, vrect reached 0.94 V
+  through the well diode, and the rail rose between 0.2 ms and 0.3 ms, the
+  same as with the old rectifier. The whole-circuit bench was not run on the
+  new rectifier, and the bench has no mismatch samples, so the spread of the
+  turn-off point over mismatch is not known.
+
+Comparator current from device magnitudes
+  The kit reports each device's current as a magnitude. After every gate edge
+  the trapezoidal solver rings on the gate and n2 for many steps, swinging the
+  drain of xmi2p either side of vrect, and the magnitudes then add up a
+  current that really alternates. Summed as magnitudes, the unchanged
+  circuit read 4.87 uA at tt and 5.0 V against 1.75 uA with signs, and
+  6.21 uA against 0.98 uA at slow_cold. The bench now gives each device's
+  current the sign of its own drain to vrect.
 
 Switch held on without bias, stalling the start-up at slow_cold
   In the whole-circuit settle at slow_cold, 3.5 V and 0 uA the coil peak sat

@@ -53,16 +53,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {2u/4u: 0.5 uA from the bias reference} 300 850 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 860 0 0 {name=Mtaila L=4 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 860 0 0 {name=Mtaila L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1u/4u: 0.25 uA into Ma} 770 850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 860 0 0 {name=Mtaild L=4 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {1u/6u: about 0.17 uA into Ma} 770 850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 860 0 0 {name=Mtaild L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1u/4u: 0.25 uA into Md,
+T {1u/6u: twin of Mtaila into Md,
 drawn from vbridge} 1630 850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 740 0 1 {name=Ma L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,40 +82,44 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {2u/1u: diode that
 follows vbridge} 1340 730 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 740 0 0 {name=Mup L=1 W=24 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 740 0 0 {name=Mup L=1 W=6 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {24u/1u: pulls n1 up as vrect goes above vbridge.
-The ratio to Mdn sets the offset,
-+6 mV at slow_cold and +24 mV at fast_hot} 1900 730 0 0 0.15 0.15 {}
+T {6u/1u as three 2u fingers, each the size of Md:
+pulls n1 up as vbridge falls to vrect. Three Md
+against two Mc open the switch at +4 mV (slow_cold)
+to +10 mV (fast_hot), below its on-state drop} 1900 730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 960 0 1 {name=Mc L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {1u/2u: diode load of Mb,
 holds nb below 1 V} 800 950 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 960 0 0 {name=Mdn L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 960 0 0 {name=Mdn L=2 W=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/2u: mirrors Mb into n1 at twice the current} 1900 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1160 0 0 {name=Mhys L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {2u/2u as two 1u fingers, each the size of Mc:
+mirrors Mb into n1 at twice the current} 1900 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1060 0 0 {name=Mhys L=1 W=10 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/4u: 0.5 uA hysteresis current} 1330 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1060 0 0 {name=Mhsw L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {10u/1u as five 2u fingers, each the size of Ma:
+five times Ma's current into n1 while the switch is open
+lifts the turn-on point to 40 to 60 mV above vrect} 1330 1030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1150 0 0 {name=Mhsw L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1u/1u: adds the hysteresis current to nb
-while the switch is open} 1390 1050 0 0 0.15 0.15 {}
+T {0.42u/4u: on while n2 is low. Long and narrow,
+so it cuts off before Mi2p lets the gate fall} 1330 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 960 0 0 {name=Mi1n L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/0.5u: threshold near 1.2 V against Mi1p} 2530 950 0 0 0.15 0.15 {}
+T {2u/0.5u: trip point 0.7 V to 1.05 V against Mi1p} 2530 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 760 0 0 {name=Mi1p L=4 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -239,8 +243,7 @@ N 1520 890 1520 910 {lab=vss}
 N 920 770 920 900 {lab=nb}
 N 920 900 920 930 {lab=nb}
 N 960 960 1000 960 {lab=nb}
-N 1000 960 1220 960 {lab=nb}
-N 1220 960 1740 960 {lab=nb}
+N 1000 960 1740 960 {lab=nb}
 N 1000 960 1000 900 {lab=nb}
 N 1000 900 920 900 {lab=nb}
 N 920 960 920 990 {lab=vss}
@@ -249,13 +252,17 @@ N 1780 960 1780 990 {lab=vss}
 N 1780 990 1780 1240 {lab=vss}
 N 1780 770 1780 860 {lab=n1}
 N 1780 860 1780 930 {lab=n1}
-N 1220 960 1220 1030 {lab=nb}
-N 1220 1090 1220 1130 {lab=nh}
-N 1180 1060 1140 1060 {lab=gate}
-N 1220 1060 1320 1060 {lab=vss}
-N 1180 1160 1140 1160 {lab=ibias}
-N 1220 1160 1220 1190 {lab=vss}
-N 1220 1190 1220 1240 {lab=vss}
+N 1220 1030 1220 1010 {lab=vrect}
+N 1220 1010 1220 1000 {lab=vrect}
+N 1220 1090 1220 1120 {lab=nh}
+N 1220 1180 1220 1210 {lab=n1}
+N 1180 1060 1140 1060 {lab=na}
+N 1180 1150 1140 1150 {lab=n2}
+N 1220 1060 1250 1060 {lab=vrect}
+N 1220 1150 1250 1150 {lab=vrect}
+N 1250 1150 1250 1060 {lab=vrect}
+N 1250 1060 1250 1010 {lab=vrect}
+N 1250 1010 1220 1010 {lab=vrect}
 N 1780 860 2180 860 {lab=n1}
 N 2180 860 2380 860 {lab=n1}
 N 2180 920 2180 1240 {lab=vss}
@@ -309,8 +316,7 @@ N 3130 0 3250 0 {lab=vrect}
 N 0 1240 420 1240 {lab=vss}
 N 420 1240 660 1240 {lab=vss}
 N 660 1240 920 1240 {lab=vss}
-N 920 1240 1220 1240 {lab=vss}
-N 1220 1240 1780 1240 {lab=vss}
+N 920 1240 1780 1240 {lab=vss}
 N 1780 1240 2180 1240 {lab=vss}
 N 2180 1240 2420 1240 {lab=vss}
 N 2420 1240 2790 1240 {lab=vss}
@@ -327,16 +333,17 @@ C {lab_pin.sym} 1420 740 0 0 {name=l8 lab=vrect}
 C {lab_pin.sym} 1200 670 0 1 {name=l9 lab=vbridge}
 C {lab_pin.sym} 1440 860 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 1520 910 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1140 1060 0 0 {name=l12 lab=gate}
-C {lab_pin.sym} 1320 1060 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 1140 1160 0 0 {name=l14 lab=ibias}
+C {lab_pin.sym} 1140 1060 0 0 {name=l12 lab=na}
+C {lab_pin.sym} 1140 1150 0 0 {name=l14 lab=n2}
+C {lab_pin.sym} 1220 1000 0 1 {name=l13 lab=vrect}
+C {lab_pin.sym} 1220 1210 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 2890 960 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 2690 1080 0 0 {name=l16 lab=ibias}
 C {lab_wire.sym} 920 150 0 0 {name=n1 sig_type=std_logic lab=vbridge}
 C {lab_wire.sym} 820 740 0 0 {name=n2 sig_type=std_logic lab=na}
 C {lab_wire.sym} 1680 740 0 0 {name=n3 sig_type=std_logic lab=nd}
 C {lab_wire.sym} 1140 960 0 0 {name=n4 sig_type=std_logic lab=nb}
-C {lab_wire.sym} 1220 1110 0 0 {name=n5 sig_type=std_logic lab=nh}
+C {lab_wire.sym} 1220 1105 0 0 {name=n5 sig_type=std_logic lab=nh}
 C {lab_wire.sym} 1900 860 0 0 {name=n6 sig_type=std_logic lab=n1}
 C {lab_wire.sym} 2540 860 0 0 {name=n7 sig_type=std_logic lab=n2}
 C {lab_wire.sym} 2790 1020 0 0 {name=n8 sig_type=std_logic lab=ns}
