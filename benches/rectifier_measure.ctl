@@ -48,7 +48,8 @@ end
 * 1.0 V, about the switch's threshold, so a gate that hangs half-on and
 * swings through the threshold counts each time. The state starts at
 * 1.0 ms and turn-offs count from 1.02 ms, each in the half-cycle of the
-* coil end that is high at that point.
+* coil end that is high at that point. Every whole half-cycle after
+* 1.02 ms must hold exactly one.
 let drive = v(vrect) - v(x1.gate)
 let points = length(time)
 let index = 0
@@ -56,11 +57,27 @@ let conducting = 0
 let started = 0
 let turnoffs_a = 0
 let turnoffs_b = 0
+let high_a = -1
+let in_half = 0
+let halves = -1
+let half_errors = 0
 while index < points
   if time[index] ge 1.0m
     if started = 0
       let conducting = drive[index] gt 0.5
       let started = 1
+    end
+    if time[index] ge 1.02m
+      if (vab[index] gt 0) ne high_a
+        if halves ge 1
+          if in_half ne 1
+            let half_errors = half_errors + 1
+          end
+        end
+        let halves = halves + 1
+        let in_half = 0
+        let high_a = vab[index] gt 0
+      end
     end
     if conducting = 0
       if drive[index] gt 1.0
@@ -70,6 +87,7 @@ while index < points
       if drive[index] lt 0.5
         let conducting = 0
         if time[index] ge 1.02m
+          let in_half = in_half + 1
           if vab[index] gt 0
             let turnoffs_a = turnoffs_a + 1
           else
@@ -81,7 +99,7 @@ while index < points
   end
   let index = index + 1
 end
-if started = 0
+if started = 0 or halves lt 18
   echo "error: the run ended before the counting window"
   quit 1
 end
@@ -104,5 +122,6 @@ echo "{$figure_prefix}reverse_pct = $&pct"
 echo "{$figure_prefix}turnoffs_per_cycle = $&turnoffs"
 echo "{$figure_prefix}turnoffs_a = $&turnoffs_a"
 echo "{$figure_prefix}turnoffs_b = $&turnoffs_b"
+echo "{$figure_prefix}half_cycle_errors = $&half_errors"
 echo "{$figure_prefix}comparator_ua = $&comparator_ua"
 .endc
