@@ -66,10 +66,20 @@ foreach ramp 20u 100u 1m
       quit 1
     end
     let rail_up_us = rail_up*1e6
+
+    * delay from the release until the rail carries the load
+    let rail_on = -1
+    meas tran rail_on when v(vdd18)=1.0 rise=1
+    if rail_on < release_at
+      echo "startup: rail never reached 1.0 V after the release"
+      quit 1
+    end
+    let rail_delay_us = (rail_on - release_at)*1e6
     echo "release_v = $&release"
     echo "rail_peak_v = $&rail_peak"
     echo "rail_end_v = $&rail_end"
     echo "rail_up_us = $&rail_up_us"
+    echo "rail_delay_us = $&rail_delay_us"
     if rail_end < 1.71 or rail_end > 1.89
       echo "startup: rail settled outside 1.71 to 1.89 V"
       quit 1

@@ -70,33 +70,67 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -1470 0 0 {name=CR model=cap_mim_m3_1 W=1
 T {10u/10u: 0.2 pF, keeps run low
 before the bias runs} 2020 -1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1920 -1420 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -1330 0 0 {name=MHS L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -1330 0 0 {name=MHS L=0.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1u/1u: discharges the soft-start
-capacitor while held} 2150 -1345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 -1460 0 0 {name=RSS W=0.35 L=2600 model=res_high_po spiceprefix=X mult=1}
-T {0.35u/2600u: 2.4 Mohm, with CSS a 50 us ramp,
-longer than the first stage takes to slew} 2430 -1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -1380 0 0 {name=CSS model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-T {100u/100u: 20 pF soft-start capacitor} 2430 -1390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2320 -1505 0 1 {name=l7 lab=vref}
-C {lab_pin.sym} 2280 -1460 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 2040 -1430 0 0 {name=l9 lab=vsoft}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -1600 0 1 {name=MHX L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10u/0.5u: enables the clamp while held, wide so
+that it holds vsoft down until run has risen} 2150 -1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -1410 0 0 {name=MSR L=8 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/0.5u: holds x on vrect,
-second stage off} 2660 -1620 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2940 -1600 0 0 {name=MHG L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {2u/8u: clamp diode, holds vsoft near the pair's
+input threshold while held} 2150 -1425 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2110 -1410 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2220 -1620 0 0 {name=MSP L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2u/0.5u: holds the pass gate on vrect} 3070 -1610 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2780 -1550 0 0 {name=l10 lab=x}
-C {lab_pin.sym} 2960 -1550 0 1 {name=l11 lab=g}
+T {10u/0.5u: charges CSS from vref while held} 2270 -1690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2240 -1665 0 0 {name=l33 lab=vref}
+C {lab_pin.sym} 2180 -1620 0 0 {name=l29 lab=run}
+C {sky130_fd_pr/res_high_po.sym} 2240 -1520 0 0 {name=RPC W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
+T {0.35u/330u: 300 kohm, bounds the
+charge current to about 1 uA} 2350 -1545 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2200 -1520 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 -1620 0 0 {name=MSN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/0.5u: lifts vsoft from vrect while held, when the
+reference comes up with vrect, and never feeds it back} 2720 -1665 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2540 -1620 0 0 {name=l34 lab=hold}
+C {lab_pin.sym} 2640 -1620 0 1 {name=l35 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2680 -1480 0 0 {name=RSS W=0.35 L=2600 model=res_high_po spiceprefix=X mult=1}
+T {0.35u/2600u: 2.4 Mohm, with CSS a 50 us ramp
+from the clamp level up to vref} 2790 -1475 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -1390 0 0 {name=CSS model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {100u/100u: 20 pF soft-start capacitor} 2790 -1400 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2680 -1525 0 1 {name=l7 lab=vref}
+C {lab_pin.sym} 2640 -1480 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 2100 -1450 0 1 {name=l9 lab=vsoft}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -1600 0 1 {name=MHX L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/0.5u: holds x through MXD,
+second stage off until the release} 3030 -1620 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -1500 0 1 {name=MXD L=1 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {4u/1u: diode, parks x near M7's threshold
+while held, so the rail rises at the release} 3030 -1520 0 1 0.15 0.15 {}
+C {lab_pin.sym} 3140 -1500 0 0 {name=l31 lab=vrect}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 -1600 0 0 {name=MHG L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2u/0.5u: holds the pass gate on vrect} 3490 -1610 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3180 -1430 0 0 {name=l10 lab=x}
+C {lab_pin.sym} 3380 -1550 0 1 {name=l11 lab=g}
+C {lab_pin.sym} 3280 -1570 0 1 {name=l32 lab=run}
 C {lab_pin.sym} 120 -1260 0 0 {name=l12 lab=vss}
 T {First stage} 120 -1180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 -990 0 1 {name=M3 L=4 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -251,14 +285,14 @@ C {devices/capa.sym} 3280 -720 0 0 {name=Cw1 m=1 value=20f footprint=1206 device
 T {wire load, estimate} 3340 -740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3360 -760 0 1 {name=l24 lab=fb}
 T {Rail capacitor} 3460 -1180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -600 0 0 {name=CRAIL model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
-T {30u/30u x56: 102 pF rail capacitor,
-0.05 mm2} 3620 -620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -600 0 0 {name=CRAIL model=cap_mim_m3_1 W=30 L=30 MF=63 spiceprefix=X}
+T {30u/30u x63: 114 pF rail capacitor,
+101 pF at the low MIM corner, 0.057 mm2} 3620 -620 0 0 0.15 0.15 {}
 C {lab_wire.sym} 400 -1540 0 0 {name=n5 sig_type=std_logic lab=arm}
 C {lab_wire.sym} 1200 -1520 0 0 {name=n6 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 960 -1390 0 0 {name=n7 sig_type=std_logic lab=hsrc}
 C {lab_wire.sym} 2200 -990 0 0 {name=n8 sig_type=std_logic lab=pbias}
-C {lab_wire.sym} 2400 -1540 0 0 {name=n9 sig_type=std_logic lab=run}
+C {lab_wire.sym} 2040 -1540 0 0 {name=n9 sig_type=std_logic lab=run}
 C {lab_wire.sym} 520 -900 0 0 {name=n10 sig_type=std_logic lab=pa}
 C {lab_wire.sym} 520 -770 0 0 {name=n11 sig_type=std_logic lab=da}
 C {lab_wire.sym} 1060 -780 0 0 {name=n12 sig_type=std_logic lab=db}
@@ -266,6 +300,9 @@ C {lab_wire.sym} 720 -640 0 0 {name=n13 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 1460 -990 0 0 {name=n14 sig_type=std_logic lab=xr}
 C {lab_wire.sym} 1960 -920 0 0 {name=n15 sig_type=std_logic lab=limit}
 C {lab_wire.sym} 1960 -790 0 0 {name=n16 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 2040 -1370 0 0 {name=n17 sig_type=std_logic lab=clamp}
+C {lab_wire.sym} 2240 -1570 0 0 {name=n18 sig_type=std_logic lab=pre}
+C {lab_wire.sym} 3180 -1550 0 0 {name=n19 sig_type=std_logic lab=xhold}
 C {lab_pin.sym} 650 -810 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 1700 -960 0 1 {name=l26 lab=x}
 C {lab_pin.sym} 2560 -820 0 1 {name=l27 lab=g}
@@ -317,37 +354,57 @@ N 1560 -1460 1560 -1330 {lab=hold}
 N 1560 -1330 2000 -1330 {lab=hold}
 N 2040 -1330 2040 -1300 {lab=vss}
 N 2040 -1300 2040 -1260 {lab=vss}
-N 2320 -1490 2320 -1505 {lab=vref}
-N 2300 -1460 2280 -1460 {lab=vss}
-N 2040 -1360 2040 -1410 {lab=vsoft}
-N 2040 -1410 2040 -1430 {lab=vsoft}
-N 2040 -1410 2320 -1410 {lab=vsoft}
-N 2320 -1430 2320 -1410 {lab=vsoft}
-N 2320 -1350 2320 -1260 {lab=vss}
-N 2780 -1700 2780 -1630 {lab=vrect}
-N 2780 -1630 2780 -1600 {lab=vrect}
-N 2960 -1700 2960 -1630 {lab=vrect}
-N 2960 -1630 2960 -1600 {lab=vrect}
-N 2820 -1600 2860 -1600 {lab=run}
-N 2860 -1600 2920 -1600 {lab=run}
+N 2040 -1380 2040 -1360 {lab=clamp}
+N 2040 -1440 2040 -1450 {lab=vsoft}
+N 2000 -1410 2000 -1450 {lab=vsoft}
+N 2000 -1450 2040 -1450 {lab=vsoft}
+N 2040 -1450 2240 -1450 {lab=vsoft}
+N 2240 -1450 2600 -1450 {lab=vsoft}
+N 2600 -1450 2680 -1450 {lab=vsoft}
+N 2040 -1410 2110 -1410 {lab=vss}
+N 2240 -1650 2240 -1665 {lab=vref}
+N 2240 -1650 2240 -1620 {lab=vref}
+N 2200 -1620 2180 -1620 {lab=run}
+N 2240 -1590 2240 -1550 {lab=pre}
+N 2240 -1490 2240 -1450 {lab=vsoft}
+N 2220 -1520 2200 -1520 {lab=vss}
+N 2600 -1700 2600 -1650 {lab=vrect}
+N 2560 -1620 2540 -1620 {lab=hold}
+N 2600 -1590 2600 -1450 {lab=vsoft}
+N 2600 -1620 2640 -1620 {lab=vss}
+N 2680 -1510 2680 -1525 {lab=vref}
+N 2660 -1480 2640 -1480 {lab=vss}
+N 2680 -1450 2680 -1420 {lab=vsoft}
+N 2680 -1360 2680 -1260 {lab=vss}
+N 3180 -1700 3180 -1630 {lab=vrect}
+N 3180 -1630 3180 -1600 {lab=vrect}
+N 3380 -1700 3380 -1630 {lab=vrect}
+N 3380 -1630 3380 -1600 {lab=vrect}
+N 3220 -1600 3280 -1600 {lab=run}
+N 3280 -1600 3340 -1600 {lab=run}
+N 3280 -1600 3280 -1570 {lab=run}
 N 1620 -1540 1920 -1540 {lab=run}
-N 1920 -1540 2720 -1540 {lab=run}
-N 2720 -1540 2720 -1500 {lab=run}
-N 2720 -1500 2860 -1500 {lab=run}
-N 2860 -1500 2860 -1600 {lab=run}
-N 2780 -1570 2780 -1550 {lab=x}
-N 2960 -1570 2960 -1550 {lab=g}
+N 1920 -1540 2040 -1540 {lab=run}
+N 3180 -1570 3180 -1530 {lab=xhold}
+N 3180 -1500 3140 -1500 {lab=vrect}
+N 3220 -1500 3240 -1500 {lab=x}
+N 3240 -1500 3240 -1450 {lab=x}
+N 3180 -1470 3180 -1450 {lab=x}
+N 3180 -1450 3240 -1450 {lab=x}
+N 3180 -1450 3180 -1430 {lab=x}
+N 3380 -1570 3380 -1550 {lab=g}
 N 0 -1700 40 -1700 {lab=vrect}
 N 40 -1700 220 -1700 {lab=vrect}
 N 220 -1700 580 -1700 {lab=vrect}
 N 580 -1700 960 -1700 {lab=vrect}
 N 960 -1700 1300 -1700 {lab=vrect}
 N 1300 -1700 1620 -1700 {lab=vrect}
-N 1620 -1700 2780 -1700 {lab=vrect}
-N 2780 -1700 2960 -1700 {lab=vrect}
+N 1620 -1700 2600 -1700 {lab=vrect}
+N 2600 -1700 3180 -1700 {lab=vrect}
+N 3180 -1700 3380 -1700 {lab=vrect}
 N 220 -1260 960 -1260 {lab=vss}
 N 960 -1260 2040 -1260 {lab=vss}
-N 2040 -1260 2320 -1260 {lab=vss}
+N 2040 -1260 2680 -1260 {lab=vss}
 N 220 -1260 120 -1260 {lab=vss}
 N 40 -1700 40 -1090 {lab=vrect}
 N 520 -1090 520 -1020 {lab=vrect}
