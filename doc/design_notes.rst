@@ -297,8 +297,36 @@ Start-up hold at vrect 2.0 V with low passives
   detector releases at about 1.99 V at slow_cold on slow ramps (startup
   bench), so mismatch and the low resistors push its release point above
   the 2.0 V bottom of the rectified range. The whole circuit's vrect stayed
-  at 2.23 V or more in every sign-off run, so no whole-circuit row moved. It
-  is not mended yet and stands on the pending list.
+  at 2.23 V or more in every sign-off run, so no whole-circuit row moved.
+
+  The release point was kept. It lies far below the lowest vrect from which
+  the tag must start (about 3.1 V, the unmodulated vrect at a 3.2 V coil
+  peak and 20 uA at slow_cold), and once released MDH keeps the detector
+  released down to the bias's own headroom, so every sample that has seen
+  its release regulates at 2.0 V. The fault lay in reg_dc, which took its
+  operating point from a .nodeset, and a .nodeset cannot choose the released
+  state where both states are stable. reg_dc now reaches its points the way
+  the tag does. vrect rises from zero to 2.8 V in 400 us, falls to 2.0 V and
+  later steps to 5.0 V, while the load steps through 0, 20, 20 and 0 uA.
+  The deck reads the rail at each point, prints the release point
+  (release_v), and fails when the detector has not released by the top of
+  the ramp or holds again at any point. Over 30 mismatch samples:
+
+  ====================  ==================  ==================
+  corner                release_v           rail_v
+  ====================  ==================  ==================
+  tt                    1.651 V to 1.701 V  1.790 V to 1.813 V
+  slow_cold             1.965 V to 2.020 V  1.791 V to 1.812 V
+  fast_hot              1.329 V to 1.400 V  1.789 V to 1.813 V
+  ss_cold_passives_low  1.989 V to 2.038 V  1.791 V to 1.812 V
+  ====================  ==================  ==================
+
+  Every sample released, at least 1.06 V below 3.1 V, and held released at
+  2.0 V. On the regulator as it was before the start-up change below, the
+  new deck gave 1.992 V to 2.050 V and 1.789 V to 1.815 V at the crossing,
+  where the operating points had left 4 of 30 samples held with the redrawn
+  netlists. The 30 samples take 30 s to 38 s on one core (``signoff sim``
+  with ``-j 1``), against 20 s for the operating points.
 
 Loop probe
   The first cut put a 0 V source inside the cell to break the loop. The
@@ -327,8 +355,8 @@ Start-up overshoot on the real bias
   fast_hot on a 1 ms ramp). On release the pair's reference input follows
   vref through 2.4 Mohm and 20 pF. Once released, MDH shorts the diode, so
   the detector stays released through every modulation trough and holds
-  again only when the bias stops. The benches that start at vrect 2.0 V
-  begin from the released state, as after start-up.
+  again only when the bias stops. The loop and psrr benches, which start at
+  vrect 2.0 V, begin from the released state, as after start-up.
 
   Three failures came first. The detector released the pass device before
   the bias ran, because its sink was off and the diode lifted its input, so
@@ -363,6 +391,130 @@ Rejection on the real bias
   saturation sooner at 0.2 V of drop, but more of it lowers the 0 uA figure
   at fast_hot. With the matched limiter the worst figure is 26.7 dB
   (fast_hot, vrect 2.0 V, 20 uA).
+
+Tank unloaded until the input pair woke
+  From zero field at slow_cold, 5.0 V and 20 uA (a scratch deck of the whole
+  circuit at a fixed coupling of 0.03296 and the default tolerances, 1.1 ms,
+  outside the whole bench), the detector released at 80 us, but the rail
+  reached 1.0 V only at 205 us, and the coil rose unloaded to 5.90 V (vrect
+  5.88 V) near 194 us, over the 5.5 V rating of the g5v0d10v5 devices. The
+  soft-start node ramped from zero, and the NMOS input pair conducts only
+  once vsoft has passed its threshold. In the startup bench at 20 uA on the
+  100 us ramp, vsoft was 1.01 V, 0.92 V and 0.84 V at slow_cold, tt and
+  fast_hot when the rail began to rise, and the rail reached 1.0 V 126 us,
+  85 us and 57 us after the release (scratch copy of the startup deck).
+
+  While held, vsoft is now clamped near that threshold instead of ground.
+  MSR, a 2u/8u diode of the pair's length, clamps it through MHS, and CSS is
+  charged from vref through MSP and RPC, or through the follower MSN from
+  vrect when the reference comes up together with vrect. MXD parks x near
+  M7's threshold while the tail runs, so the second stage turns on as soon
+  as MHX lets go. On release vsoft follows vref through RSS and CSS as
+  before, from the clamp level rather than from zero. On the 1 ms ramp the
+  clamp holds vsoft at 1.04 V, 1.00 V and 0.96 V at slow_cold, tt and
+  fast_hot, and while held the regulator draws 1.3 uA to 1.9 uA from vrect
+  and at most 0.7 uA from vref. After the release every new device is off.
+
+  These attempts came first (startup deck unless named):
+
+  ==========================================  ==============================================
+  change                                      result
+  ==========================================  ==============================================
+  CSS returned to a replica diode fed from    rail at 1.0 V 4 us to 15 us after the release,
+  pbias instead of ground                     but pbias carried vrect onto vsoft, and the
+                                              psrr bench read 17.4 dB at fast_hot
+  clamp fed from pbias only while held        the bias starts only just before the release on
+                                              fast ramps (pbias within 10 mV of vrect 2 us
+                                              before it at slow_cold, 100 us), so CSS was
+                                              not charged in time
+  CSS charged from vrect through 300 kohm,    hold falls over about 3 us on the 1 ms ramp, the
+  clamp enabled by MHS of 1u/1u               clamp let go before the charger was cut, vsoft
+                                              rose by up to 0.15 V, rail 1.965 V at slow_cold,
+                                              0 uA. MHS of 10u/0.5u holds until run has risen
+  clamp returned to run instead of MHS        run creeps up while hold falls, vsoft reached
+                                              1.30 V, rail 1.953 V (same case)
+  no MXD                                      the tail pulls x about 1.1 V down through CX
+                                              first, rail at 1.0 V 13 us to 15 us after the
+                                              release at slow_cold (4.3 us to 4.7 us with MXD
+                                              on the 1 ms ramp)
+  MXD of 32u/2u                               gain margin 11.5 dB at slow_cold against
+                                              13.4 dB without it (loop bench), 13.2 dB with
+                                              4u/1u
+  charger from vrect through a PMOS           at zero field vsoft, on vref, biased the PMOS
+                                              drain into its n-well and the operating point
+                                              put vrect at 0.64 V at fast_hot. The detector
+                                              then started with run high and never held, and
+                                              the whole circuit's rail peaked at 1.888 V (tt)
+                                              and 1.864 V (fast_hot) at 5.0 V and 20 uA
+  MSP from vref without RPC                   the charge current was set by the bench's
+                                              100 kohm on vref (1.8 uA at fast_hot)
+  MSR of 1u/8u                                rail 1.816 V at fast_hot, 1 ms, 0 uA, where
+                                              2u/8u gives 1.800 V
+  ==========================================  ==============================================
+
+  MSP's n-well sits on vref and MSN's junctions face the substrate, so at
+  zero field with the reference present vrect stays at 2 mV or less at tt
+  and slow_cold and 42 mV at fast_hot (operating point). The startup bench
+  begins with vrect and vsoft at zero, as when the reference comes up with
+  vrect. On the 20 us and 100 us ramps at slow_cold the bias starts only just
+  before the release, so the tail cannot park x in time and the delay is
+  longest there:
+
+  ==========  ===================  ==============  ==================================
+  corner      release_v            rail_peak_v     rail_delay_us, 20 us, 100 us, 1 ms
+  ==========  ===================  ==============  ==================================
+  tt          1.681 V to 2.262 V   1.801 V         15.3 to 16.0, 8.7 to 9.2, 4.3 to 5.0
+  slow_cold   1.993 V to 2.664 V   1.801 V         18.7 to 19.3, 15.7 to 16.3, 6.2 to 7.1
+  fast_hot    1.372 V to 1.926 V   1.800 V         8.7 to 9.2, 5.3 to 5.7, 4.1 to 4.8
+  ==========  ===================  ==============  ==================================
+
+  In the whole circuit the reference is present before the field, and the
+  clamp pulls vsoft down to its level while held. The same scratch deck
+  from zero field (1.1 ms, the coil peak over 0.5 ms to 1.1 ms taken as the
+  settled peak) gave:
+
+  ========================  =======  =======  ==========  ==========  ==========  ==========
+  point                     k        release  rail delay  start peak  settled     before
+  ========================  =======  =======  ==========  ==========  ==========  ==========
+  slow_cold, 5.0 V, 20 uA   0.03296  80 us    16.1 us     5.037 V     5.037 V     5.897 V,
+                                                                                  125 us
+  slow_cold, 3.5 V, 0 uA    0.0138   166 us   15.5 us     3.432 V     3.432 V
+  tt, 5.0 V, 20 uA          0.0350   64 us    8.9 us      4.972 V     4.972 V     5.047 V,
+                                                                                  85 us
+  fast_hot, 5.0 V, 20 uA    0.0407   49 us    5.2 us      5.221 V     5.221 V     5.220 V,
+                                                                                  57 us
+  fast_hot, 3.5 V, 0 uA     0.0177   82 us    5.3 us      3.443 V     3.443 V
+  ========================  =======  =======  ==========  ==========  ==========  ==========
+
+  The rail delay runs from the release to the rail at 1.0 V, and the last
+  column gives the start peak and the rail delay of the regulator before
+  this change, run the same way (its settled peaks were 5.073 V, 4.990 V
+  and 5.220 V). The coil now rises to its settled peak without overshoot,
+  vrect peaks at 5.000 V at slow_cold, 5.0 V and 20 uA, against 5.879 V
+  before, and the rail peaks at 1.802 V or less. The tightest case for the
+  tank, slow_cold at 3.5 V and 0 uA, does not stall. At fast_hot, 5.0 V the
+  coupling named settles near 5.22 V with either regulator.
+
+Rail capacitor under 100 pF at the low MIM corner
+  Fifty-six units of 30 by 30 um give 90 pF at the low MIM corner, where the
+  plan asks for at least 100 pF. CRAIL is now 63 units, 114 pF typical and
+  101 pF low, on 0.057 mm2, which is over the plan's 0.05 mm2 for the rail
+  capacitor. Its worst figures over vrect 2.0 V and 5.0 V at 0 and 20 uA:
+
+  ===========================  ===============  ===============  ===============
+  regulator                    tt               slow_cold        fast_hot
+  ===========================  ===============  ===============  ===============
+  56 units (README results)    27.4 dB, 65.7,   27.7 dB, 69.0,   26.8 dB, 62.0,
+                               14.4 dB          12.4 dB          14.8 dB
+  63 units alone               27.5 dB, 64.5,   27.8 dB, 67.8,   26.9 dB, 60.8,
+                               15.3 dB          13.4 dB          15.6 dB
+  63 units and the start-up    27.4 dB, 64.4,   27.7 dB, 67.7,   26.9 dB, 60.7,
+  clamp                        15.1 dB          13.2 dB          15.5 dB
+  ===========================  ===============  ===============  ===============
+
+  Each cell gives the 250 kHz rejection (psrr bench), the phase margin in
+  degrees and the gain margin (loop bench). The row with 63 units alone was
+  run on a copy of the earlier netlist with only CRAIL changed.
 
 Tag logic
 ---------
