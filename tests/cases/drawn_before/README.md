@@ -3,10 +3,9 @@
 These files were written by xschem (`make netlists`) from the leaf schematics
 at commit db4ee56, where every pin was joined by a net label and no wire was
 drawn, except the rectifier's and the regulator's, which are described below.
-They are generated,
-not edited. `tests/test_drawn_cells.py` compares the netlist of each present
-schematic with its file here, device by device, so a redrawn sheet must still
-be the same circuit.
+They are generated, not edited. `tests/test_drawn_cells.py` compares the
+netlist of each present schematic with its file here, device by device, so a
+redrawn sheet must still be the same circuit.
 
 To write the other three files again from that drawing:
 
