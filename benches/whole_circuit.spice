@@ -1,15 +1,13 @@
 * Whole-circuit testbench circuit
 
-* Times are from the start of the run, which begins at tshift after zero
-* field when the run is a restart from a settled state.
-.param coil_peak=3.5 load_ua=0 kc=0.035 il1=0 il2=0
-.param tshift=0 trelease=0.844m tbit=256u
+.param coil_peak=3.5 load_ua=0 kc=0.035
+.param trelease=0.844m tbit=256u
 .include spice/coil_model.spice
 .include spice/ratedcoil_frontend.spice
 
 * reader and coupled tag coil
-vdrive drive 0 sin(0 0.5 125k 0 0 {360*125k*tshift})
-xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p il1={il1} il2={il2}
+vdrive drive 0 sin(0 0.5 125k)
+xcoil drive reader coil_a coil_b coil_model kc={kc} ctune=344p
 vlevel level 0 {coil_peak}
 vloadset loadset 0 {load_ua}
 
@@ -25,8 +23,8 @@ cref vref 0 2p
 bload vdd18 0 i = {load_ua*1u} * max(0, min(1, v(vdd18)/0.2))
 
 * reset held low, then the pattern 1101 with its changes at mid-bit after the release
-vrstsource rstsource 0 pwl(0 0 {trelease-tshift} 0 {trelease-tshift+20n} 1.8)
+vrstsource rstsource 0 pwl(0 0 {trelease} 0 {trelease+20n} 1.8)
 rrst rstsource rst_n 1k
-vdatasource datasource 0 pwl(0 1.8 {trelease-tshift+2.5*tbit} 1.8 {trelease-tshift+2.5*tbit+20n} 0
-+ {trelease-tshift+3.5*tbit} 0 {trelease-tshift+3.5*tbit+20n} 1.8)
+vdatasource datasource 0 pwl(0 1.8 {trelease+2.5*tbit} 1.8 {trelease+2.5*tbit+20n} 0
++ {trelease+3.5*tbit} 0 {trelease+3.5*tbit+20n} 1.8)
 rdata datasource data 1k

@@ -1,18 +1,14 @@
-ratedcoil_frontend whole circuit, settle from zero field
+ratedcoil_frontend whole circuit, coupling calibration from zero field
 
 .include benches/whole_circuit.spice
 
-* keep the trapezoidal integrator from ringing on small nodes
-* At the default trtol of 7 it put one-point spikes of up to 8 V on the
-* rectifier's comparator nodes, and device voltages are judged from zero field
-* on this settle. KLU is the faster solver here.
-.options trtol=1 klu
+.options klu
 
 * hold the logic in reset through the settle
 .param trelease=10m
 
-* land inside the one-sided field rows by more than the tight tolerances
-* settle above this settle
+* land inside the one-sided field rows by more than the 0.6% that the tight
+* tolerances settle above the defaults
 .csparam cal_aim = {coil_peak > 4.25 ? coil_peak*1.011 : coil_peak*0.989}
 .param cal_quiescent_ua=8.3
 .csparam cal_sink = {2*(cal_quiescent_ua + 1.13*load_ua)*1e-6}
@@ -23,7 +19,7 @@ let cal_gtank = 13.3e-6
 set cal_step = 100n
 set cal_stop = 1.1m
 set cal_end = 1.1m
-set cal_saves = ( all )
+set cal_saves = ( v(coil_a) v(coil_b) )
 .endc
 
 .include benches/coupling.ctl
@@ -31,7 +27,6 @@ set cal_saves = ( all )
 .control
 echo "coupling_k = $&kc"
 echo "coil_peak_settle_v = $&vpeak"
-write settle.raw
 rusage time
 .endc
 .end

@@ -24,12 +24,42 @@ ss_cold: ss at -40 C with typical resistors and capacitors
    * - rectifier
      - Coil peak less the top of vrect at 45 uA, the headroom budget's rectifier drop
      - at most 0.25 V
-     - 0.033389 V
+     - 0.033232 V
      - met on the schematic
    * - rectifier
      - Charge returned through the blocking switch, over the forward charge, at 45 uA
      - at most 5 %
-     - 0.23376 %
+     - 0.28071 %
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 45 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 45 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 10 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 10 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 45 uA
+     - at most 1 uA
+     - 0.77503 uA
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 10 uA
+     - at most 1 uA
+     - 0.66968 uA
      - met on the schematic
    * - bias
      - Reference current after a ramp from zero, over its settled value
@@ -39,27 +69,27 @@ ss_cold: ss at -40 C with typical resistors and capacitors
    * - reg_dc
      - Rail at both ends of the rectified range and 0 and 20 uA load, over mismatch
      - at least 1.71, at most 1.89 V
-     - 1.784 V
+     - 1.8119 V
      - met on the schematic
    * - psrr
      - Rejection from the rectified node to the rail at 250 kHz (extracted core)
      - at least 25 dB
-     - 27.935 dB
+     - 27.983 dB
      - met on the schematic
    * - psrr
      - Rejection at 250 kHz, stretch goal
      - at least 35 dB
-     - 27.935 dB
+     - 27.983 dB
      - missed on the schematic (stretch)
    * - loop
      - Regulator loop phase margin at 0 and 20 uA load, both ends of the rectified range
      - at least 45 deg
-     - 67.435 deg
+     - 66.181 deg
      - met on the schematic
    * - loop
      - Regulator loop gain margin at 0 and 20 uA load, both ends of the rectified range
      - at least 10 dB
-     - 12.261 dB
+     - 13.071 dB
      - met on the schematic
    * - startup
      - Rail peak while vrect ramps from zero in 20 us, 100 us and 1 ms, at 0 and 20 uA, against the logic cells' 1.95 V rating
@@ -69,16 +99,16 @@ ss_cold: ss at -40 C with typical resistors and capacitors
    * - mod
      - Settled modulated coil amplitude below unmodulated, at every field level (transistors)
      - at least 15, at most 30 %
-     - 25.37 %
+     - 25.534 %
      - met on the schematic
 
 Figures printed:
 
 - bias: final=4.3387e-07..5.0281e-07, start_ratio=1, start_vrect_v=1.4089
-- psrr: carrier_db=27.935..35.001, modulation_db=56.963..63.316, rejection_db=27.935..35.001, rejection_3k_db=56.963..63.316
-- loop: unity_hz=1.5509e+05..2.8417e+05, phase_hz=1.0315e+06..2.8412e+06, unity_deg=-112.57..-93.695, phase_margin_deg=67.435..86.305, phase_db=-19.523..-12.261, gain_margin_db=12.261..19.523
-- startup: bias_end=5.0215e-07..5.0291e-07, release_at=1.0988e-05..0.00040143, release=2.001..2.5938, rail_peak=1.7996..1.8008, rail_end=1.7995..1.8006, rail_up=0.00016374..0.00055354, release_v=2.001..2.5938, rail_peak_v=1.7996..1.8008, rail_end_v=1.7994..1.8006, rail_up_us=163.74..553.54
-- clock: coupling_k=0.014318, coil_peak_v=3.4639, modulated_peak_v=3.1354, edge_errors=0, hysteresis_mv=75.088, trip_centre_mv=0.30685, edge_delay_min_ns=244.74, edge_delay_max_ns=275.58, duty_min_pct=50.113, duty_max_pct=50.296
+- psrr: carrier_db=27.983..35.101, modulation_db=56.232..61.844, rejection_db=27.983..35.101, rejection_3k_db=56.232..61.844
+- loop: unity_hz=1.4638e+05..2.7665e+05, phase_hz=9.9569e+05..2.7155e+06, unity_deg=-113.82..-94.611, phase_margin_deg=66.181..85.389, phase_db=-20.113..-13.071, gain_margin_db=13.071..20.113
+- startup: bias_end=5.0215e-07..5.0291e-07, release_at=1.0974e-05..0.00040211, release=2.0032..2.5894, rail_peak=1.8001..1.8008, rail_end=1.8..1.8006, rail_up=7.8273e-05..0.00044863, rail_on=2.9319e-05..0.00040771, release_v=2.0032..2.5894, rail_peak_v=1.8001..1.8008, rail_end_v=1.8..1.8006, rail_up_us=78.273..448.63, rail_delay_us=4.9881..18.867
+- clock: coupling_k=0.014318, coil_peak_v=3.4535, modulated_peak_v=3.1356, edge_errors=0, hysteresis_mv=75.146, trip_centre_mv=0.27431, edge_delay_min_ns=244.84, edge_delay_max_ns=274.34, duty_min_pct=50.098, duty_max_pct=50.289
 
 ff_hot: ff at 85 C with typical resistors and capacitors, weak field
 --------------------------------------------------------------------
@@ -94,12 +124,42 @@ ff_hot: ff at 85 C with typical resistors and capacitors, weak field
    * - rectifier
      - Coil peak less the top of vrect at 45 uA, the headroom budget's rectifier drop
      - at most 0.25 V
-     - 0.075449 V
+     - 0.041537 V
      - met on the schematic
    * - rectifier
      - Charge returned through the blocking switch, over the forward charge, at 45 uA
      - at most 5 %
-     - 2.5257e-05 %
+     - 2.77e-05 %
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 45 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 45 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 10 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 10 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 45 uA
+     - at most 1 uA
+     - 0.58064 uA
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 10 uA
+     - at most 1 uA
+     - 0.51787 uA
      - met on the schematic
    * - bias
      - Reference current after a ramp from zero, over its settled value
@@ -109,32 +169,32 @@ ff_hot: ff at 85 C with typical resistors and capacitors, weak field
    * - reg_dc
      - Rail at both ends of the rectified range and 0 and 20 uA load, over mismatch
      - at least 1.71, at most 1.89 V
-     - 1.8178 V
+     - 1.8123 V
      - met on the schematic
    * - psrr
      - Rejection from the rectified node to the rail at 250 kHz (extracted core)
      - at least 25 dB
-     - 26.59 dB
+     - 26.683 dB
      - met on the schematic
    * - psrr
      - Rejection at 250 kHz, stretch goal
      - at least 35 dB
-     - 26.59 dB
+     - 26.683 dB
      - missed on the schematic (stretch)
    * - loop
      - Regulator loop phase margin at 0 and 20 uA load, both ends of the rectified range
      - at least 45 deg
-     - 63.751 deg
+     - 62.456 deg
      - met on the schematic
    * - loop
      - Regulator loop gain margin at 0 and 20 uA load, both ends of the rectified range
      - at least 10 dB
-     - 14.853 dB
+     - 15.604 dB
      - met on the schematic
    * - startup
      - Rail peak while vrect ramps from zero in 20 us, 100 us and 1 ms, at 0 and 20 uA, against the logic cells' 1.95 V rating
      - at most 1.95 V
-     - 1.8014 V
+     - 1.7998 V
      - met on the schematic
    * - clock
      - every row
@@ -144,15 +204,15 @@ ff_hot: ff at 85 C with typical resistors and capacitors, weak field
    * - mod
      - Settled modulated coil amplitude below unmodulated, at every field level (transistors)
      - at least 15, at most 30 %
-     - 20.179 %
+     - 24.258 %
      - met on the schematic
 
 Figures printed:
 
 - bias: final=5.6998e-07..6.4171e-07, start_ratio=0.99982..0.99994, start_vrect_v=1.2243
-- psrr: carrier_db=26.59..35.289, modulation_db=55.524..63.207, rejection_db=26.59..35.289, rejection_3k_db=55.524..63.207
-- loop: unity_hz=1.2595e+05..2.3272e+05, phase_hz=7.9279e+05..2.4159e+06, unity_deg=-116.25..-95.173, phase_margin_deg=63.751..84.827, phase_db=-19.388..-14.853, gain_margin_db=14.853..19.388
-- startup: bias_end=6.4093e-07..6.419e-07, release_at=8.5027e-06..0.00027256, release=1.3567..1.9727, rail_peak=1.7989..1.8014, rail_end=1.7986..1.8012, rail_up=0.00018095..0.00044362, release_v=1.3567..1.9727, rail_peak_v=1.7989..1.8014, rail_end_v=1.7986..1.8012, rail_up_us=180.95..443.62
+- psrr: carrier_db=26.683..35.427, modulation_db=54.934..61.267, rejection_db=26.683..35.427, rejection_3k_db=54.934..61.267
+- loop: unity_hz=1.1851e+05..2.2556e+05, phase_hz=7.6733e+05..2.3142e+06, unity_deg=-117.54..-96.152, phase_margin_deg=62.456..83.848, phase_db=-19.961..-15.604, gain_margin_db=15.604..19.961
+- startup: bias_end=6.4093e-07..6.419e-07, release_at=8.4887e-06..0.00027311, release=1.3581..1.9689, rail_peak=1.7982..1.7998, rail_end=1.7981..1.7996, rail_up=0.0001127..0.000356, rail_on=2.1023e-05..0.00027908, release_v=1.3581..1.9689, rail_peak_v=1.7982..1.7998, rail_end_v=1.7981..1.7996, rail_up_us=112.7..356, rail_delay_us=4.854..13.238
 
 ss_cold_passives_low: ss at -40 C with resistors and capacitors low
 -------------------------------------------------------------------
@@ -168,12 +228,42 @@ ss_cold_passives_low: ss at -40 C with resistors and capacitors low
    * - rectifier
      - Coil peak less the top of vrect at 45 uA, the headroom budget's rectifier drop
      - at most 0.25 V
-     - 0.031242 V
+     - 0.031188 V
      - met on the schematic
    * - rectifier
      - Charge returned through the blocking switch, over the forward charge, at 45 uA
      - at most 5 %
-     - 2.2054e-12 %
+     - 0.048307 %
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 45 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 45 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 10 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 10 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 45 uA
+     - at most 1 uA
+     - 0.83883 uA
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 10 uA
+     - at most 1 uA
+     - 0.72025 uA
      - met on the schematic
    * - bias
      - Reference current after a ramp from zero, over its settled value
@@ -181,48 +271,48 @@ ss_cold_passives_low: ss at -40 C with resistors and capacitors low
      - 1
      - met on the schematic
    * - reg_dc
-     - every row
-     - 
-     - 
-     - run failed (exit 1): Not a sign-off. Schematic of bias_reference, regulator; runs in build/crossings/ss_cold_passives_low/reg_dc/spec
+     - Rail at both ends of the rectified range and 0 and 20 uA load, over mismatch
+     - at least 1.71, at most 1.89 V
+     - 1.812 V
+     - met on the schematic
    * - psrr
      - Rejection from the rectified node to the rail at 250 kHz (extracted core)
      - at least 25 dB
-     - 28.334 dB
+     - 28.345 dB
      - met on the schematic
    * - psrr
      - Rejection at 250 kHz, stretch goal
      - at least 35 dB
-     - 28.334 dB
+     - 28.345 dB
      - missed on the schematic (stretch)
    * - loop
      - Regulator loop phase margin at 0 and 20 uA load, both ends of the rectified range
      - at least 45 deg
-     - 65.682 deg
+     - 64.416 deg
      - met on the schematic
    * - loop
      - Regulator loop gain margin at 0 and 20 uA load, both ends of the rectified range
      - at least 10 dB
-     - 12.371 dB
+     - 13.121 dB
      - met on the schematic
    * - startup
      - Rail peak while vrect ramps from zero in 20 us, 100 us and 1 ms, at 0 and 20 uA, against the logic cells' 1.95 V rating
      - at most 1.95 V
-     - 1.8008 V
+     - 1.8009 V
      - met on the schematic
    * - mod
      - Settled modulated coil amplitude below unmodulated, at every field level (transistors)
      - at least 15, at most 30 %
-     - 27.589 %
+     - 27.831 %
      - met on the schematic
 
 Figures printed:
 
-- bias: final=5.38e-07..6.1919e-07, start_ratio=1..1, start_vrect_v=1.4277
-- psrr: carrier_db=28.334..34.93, modulation_db=58.987..64.488, rejection_db=28.334..34.93, rejection_3k_db=58.987..64.489
-- loop: unity_hz=1.9605e+05..3.5116e+05, phase_hz=1.2315e+06..3.1901e+06, unity_deg=-114.32..-95.482, phase_margin_deg=65.682..84.518, phase_db=-18.96..-12.371, gain_margin_db=12.371..18.96
-- startup: bias_end=6.1837e-07..6.1926e-07, release_at=1.0717e-05..0.00040474, release=2.0166..2.526, rail_peak=1.8002..1.8008, rail_end=1.8002..1.8007, rail_up=0.00012716..0.00052047, release_v=2.0166..2.526, rail_peak_v=1.8002..1.8008, rail_end_v=1.8002..1.8007, rail_up_us=127.16..520.47
-- clock: coupling_k=0.014318, coil_peak_v=3.4079, modulated_peak_v=2.9187, edge_errors=0, hysteresis_mv=76.162, trip_centre_mv=0.28412, edge_delay_min_ns=215.73, edge_delay_max_ns=258.45, duty_min_pct=49.994, duty_max_pct=50.283
+- bias: final=5.38e-07..6.1919e-07, start_ratio=1..1, start_vrect_v=1.4293
+- psrr: carrier_db=28.345..34.957, modulation_db=58.046..62.76, rejection_db=28.345..34.957, rejection_3k_db=58.046..62.76
+- loop: unity_hz=1.8506e+05..3.4107e+05, phase_hz=1.188e+06..3.0473e+06, unity_deg=-115.58..-96.451, phase_margin_deg=64.416..83.549, phase_db=-19.532..-13.121, gain_margin_db=13.121..19.532
+- startup: bias_end=6.1837e-07..6.1926e-07, release_at=1.0707e-05..0.0004051, release=2.0175..2.5227, rail_peak=1.8002..1.8008, rail_end=1.8002..1.8007, rail_up=6.6619e-05..0.0004396, rail_on=2.8718e-05..0.0004096, release_v=2.0175..2.5227, rail_peak_v=1.8002..1.8009, rail_end_v=1.8002..1.8007, rail_up_us=66.619..439.61, rail_delay_us=4.0483..18.413
+- clock: coupling_k=0.014318, coil_peak_v=3.3995, modulated_peak_v=2.916, edge_errors=0, hysteresis_mv=76.121, trip_centre_mv=0.32595, edge_delay_min_ns=216.63, edge_delay_max_ns=256.15, duty_min_pct=49.986, duty_max_pct=50.243
 
 ff_hot_passives_high: ff at 85 C with resistors and capacitors high
 -------------------------------------------------------------------
@@ -238,12 +328,42 @@ ff_hot_passives_high: ff at 85 C with resistors and capacitors high
    * - rectifier
      - Coil peak less the top of vrect at 45 uA, the headroom budget's rectifier drop
      - at most 0.25 V
-     - 0.074179 V
+     - 0.05184 V
      - met on the schematic
    * - rectifier
      - Charge returned through the blocking switch, over the forward charge, at 45 uA
      - at most 5 %
-     - 3.7926e-05 %
+     - 4.177e-05 %
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 45 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 45 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Turn-offs of the blocking switch a carrier cycle, at 10 uA
+     - at least 2, at most 2
+     - 2
+     - met on the schematic
+   * - rectifier
+     - Half-cycles of the bridge without exactly one turn-off of the blocking switch, at 10 uA
+     - at most 0
+     - 0
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 45 uA
+     - at most 1 uA
+     - 0.79785 uA
+     - met on the schematic
+   * - rectifier
+     - Blocking comparator's current from vrect, against its 1 uA budget, at 10 uA
+     - at most 1 uA
+     - 0.74539 uA
      - met on the schematic
    * - bias
      - Reference current after a ramp from zero, over its settled value
@@ -253,43 +373,43 @@ ff_hot_passives_high: ff at 85 C with resistors and capacitors high
    * - reg_dc
      - Rail at both ends of the rectified range and 0 and 20 uA load, over mismatch
      - at least 1.71, at most 1.89 V
-     - 1.8176 V
+     - 1.8121 V
      - met on the schematic
    * - psrr
      - Rejection from the rectified node to the rail at 250 kHz (extracted core)
      - at least 25 dB
-     - 26.491 dB
+     - 26.606 dB
      - met on the schematic
    * - psrr
      - Rejection at 250 kHz, stretch goal
      - at least 35 dB
-     - 26.491 dB
+     - 26.606 dB
      - missed on the schematic (stretch)
    * - loop
      - Regulator loop phase margin at 0 and 20 uA load, both ends of the rectified range
      - at least 45 deg
-     - 65.292 deg
+     - 63.99 deg
      - met on the schematic
    * - loop
      - Regulator loop gain margin at 0 and 20 uA load, both ends of the rectified range
      - at least 10 dB
-     - 15.095 dB
+     - 15.878 dB
      - met on the schematic
    * - startup
      - Rail peak while vrect ramps from zero in 20 us, 100 us and 1 ms, at 0 and 20 uA, against the logic cells' 1.95 V rating
      - at most 1.95 V
-     - 1.8012 V
+     - 1.7996 V
      - met on the schematic
    * - mod
      - Settled modulated coil amplitude below unmodulated, at every field level (transistors)
      - at least 15, at most 30 %
-     - 18.724 %
+     - 20.744 %
      - met on the schematic
 
 Figures printed:
 
 - bias: final=4.7947e-07..5.4251e-07, start_ratio=0.99987..1, start_vrect_v=1.1955
-- psrr: carrier_db=26.491..35.492, modulation_db=53.59..62.414, rejection_db=26.491..35.492, rejection_3k_db=53.59..62.414
-- loop: unity_hz=1.0167e+05..1.9194e+05, phase_hz=6.8186e+05..2.1932e+06, unity_deg=-114.71..-93.697, phase_margin_deg=65.292..86.303, phase_db=-20.052..-15.095, gain_margin_db=15.095..20.052
-- startup: bias_end=5.4186e-07..5.4272e-07, release_at=8.6951e-06..0.00027007, release=1.3445..2.0208, rail_peak=1.7937..1.8012, rail_end=1.7927..1.8011, rail_up=0.00022716..0.00048685, release_v=1.3445..2.0208, rail_peak_v=1.7937..1.8012, rail_end_v=1.7927..1.8011, rail_up_us=227.16..486.85
-- clock: coupling_k=0.017659, coil_peak_v=3.6414, modulated_peak_v=3.5648, edge_errors=0, hysteresis_mv=77.263, trip_centre_mv=-0.23256, edge_delay_min_ns=238.02, edge_delay_max_ns=254.83, duty_min_pct=50.183, duty_max_pct=50.415
+- psrr: carrier_db=26.606..35.731, modulation_db=53.191..60.484, rejection_db=26.606..35.731, rejection_3k_db=53.191..60.484
+- loop: unity_hz=95637..1.864e+05, phase_hz=6.6006e+05..2.1026e+06, unity_deg=-116.01..-94.64, phase_margin_deg=63.99..85.36, phase_db=-20.646..-15.878, gain_margin_db=15.878..20.646
+- startup: bias_end=5.4186e-07..5.4272e-07, release_at=8.6797e-06..0.00027065, release=1.3462..2.0161, rail_peak=1.7962..1.7996, rail_end=1.7959..1.7993, rail_up=0.00013808..0.00035665, rail_on=2.348e-05..0.00027792, release_v=1.3462..2.0162, rail_peak_v=1.7962..1.7996, rail_end_v=1.7959..1.7993, rail_up_us=138.08..356.65, rail_delay_us=5.8459..15.735
+- clock: coupling_k=0.017659, coil_peak_v=3.6673, modulated_peak_v=3.5979, edge_errors=0, hysteresis_mv=77.141, trip_centre_mv=-0.19611, edge_delay_min_ns=239.7, edge_delay_max_ns=254.77, duty_min_pct=50.214, duty_max_pct=50.415

@@ -737,13 +737,12 @@ Spikes in the settle at the default tolerances
   voltages were therefore judged over the part at the tight tolerances only,
   which left the start-up unjudged.
 
-Settle at trtol=1
-  The whole circuit was run from zero field at a fixed coupling (tt, 3.5 V,
-  20 uA, kc 0.0270, plain ngspice, every node saved, circuit as it stood
-  before the blocking comparator and the soft start were mended) under four
-  integrations. The table gives the coil's start-up peak, the worst terminal
-  voltage of any g5v0d10v5 device over the first 0.3 ms, and the analysis
-  time for each simulated millisecond.
+Start-up judged at the tight tolerances
+  The whole circuit was run from zero field at a fixed coupling under several
+  integrations (plain ngspice, every node saved, KLU where named), to find
+  one whose device voltages are the circuit's. First at tt, 3.5 V, 20 uA,
+  kc 0.0270, on the circuit as it stood before the blocking comparator and
+  the soft start were mended, over 0.3 ms:
 
   ================================  ==========  ============================  ========
   integration                       coil peak   worst device voltage          s / ms
@@ -755,24 +754,51 @@ Settle at trtol=1
   ================================  ==========  ============================  ========
 
   At the defaults the source of xmhsw (nh, left floating while the
-  hysteresis switch is off) jumped to 7.4 V for one time point at 157.65 us,
-  and again at 414 us and 762 us. Gear has no spikes but damps the tank: its
-  settled coil peak at 1.1 ms was 1.8% below the trapezoid's, and its
-  start-up peak 0.8% below the tight options. With trtol=1 the spikes are
-  gone and the figures lie within 4 mV of the tight options at half their
-  cost, so the settle runs at trtol=1 and device voltages are judged from
-  zero field on it and on the run after the restart. In the whole bench at
-  tt, 3.5 V and 20 uA (``signoff sim``, schematic) the tight part then
-  settled 0.09% above the settle, against 0.6% above a settle at the
-  defaults.
+  hysteresis switch was off) jumped to 7.4 V for one time point at
+  157.65 us, and again at 414 us and 762 us. Gear has no spikes but damps
+  the tank: its settled coil peak at 1.1 ms was 1.8% below the trapezoid's,
+  and its start-up peak 0.8% below the tight options, so it reads the
+  stress low. Then at slow_cold, 5.0 V, 20 uA, kc 0.03313, on the mended
+  circuit, over 0.72 ms, all on KLU:
+
+  ================================  ==========  ============================  ========
+  integration                       coil peak   worst device voltage          s / ms
+  ================================  ==========  ============================  ========
+  defaults                          5.070 V     5.617 V, xmi1n gd             171
+  trtol=1                           5.083 V     5.302 V, xmi2n gd             310
+  chgtol=1e-15 trtol=1              5.086 V     5.211 V, xmi2n gd             395
+  trtol=0.5                         5.087 V     5.227 V, xmi2n gd             347
+  chgtol=1e-16 trtol=1              5.089 V     5.089 V, bridge               529
+  chgtol=1e-16 trtol=0.5            5.090 V     5.090 V, bridge               622
+  ================================  ==========  ============================  ========
+
+  With the mended comparator the looser settings still overshoot at the
+  switch's edges: at trtol=1 the gate stepped from 0.02 V to 4.67 V and then
+  to 5.29 V in two time points at 650.26 us, 0.24 V above vrect, and fell
+  back, while at the tight options the same edge takes many points and the
+  gate stays below vrect. Only a charge tolerance of 1e-16 gave the bridge's
+  own coil-peak voltage as the worst, within 1 mV of the judged run's
+  options. The whole bench therefore runs the whole circuit from zero field
+  at ``chgtol=1e-16 trtol=0.5`` in one run, and judges every figure,
+  start-up and device voltages included, on it. The settle at the defaults
+  only calibrates the coupling. The restart from the settled state is gone,
+  and with it the step that it put on the reader envelope. The price is
+  time: at slow_cold, 5.0 V, 20 uA (``signoff sim``, schematic) the
+  calibration took 7.1 minutes and the run 33.8 minutes for 2.14 ms
+  (308670 time points, about 1200 a carrier cycle, most of them at the
+  clock comparator's edges near the coil's zero crossings and at the
+  blocking switch's edges near its peaks), against 10.3 and 15.9 minutes
+  for the settles at trtol=1 and the restart before. That run's worst device
+  was the bridge's xmna, 5.079 V gate to drain at 1.082 ms, the coil's own
+  peak, and the coil rose to 5.077 V before the release without
+  overshoot.
 
 KLU in the whole-circuit decks
-  Both decks run on KLU. At tt, 3.5 V and 20 uA the part after the restart
-  took 13.1 minutes against 16 to 20 minutes on Sparse in the CI rehearsal
-  of the corner work, with 1101 sent right, 5.83 mV of ripple and the rail
-  at 1.797 V to 1.803 V (``signoff sim``, schematic, on a shared machine).
-  KLU refuses an .ic on a node that an ideal source drives, so the restart
-  leaves the bench's source nodes out of its .ic list.
+  Both decks run on KLU. At tt, 3.5 V and 20 uA the part after a restart at
+  0.72 ms took 13.1 minutes against 16 to 20 minutes on Sparse in the CI
+  rehearsal of the corner work, with 1101 sent right, 5.83 mV of ripple and
+  the rail at 1.797 V to 1.803 V (``signoff sim``, schematic, on a shared
+  machine).
 
 Testbenches
 -----------

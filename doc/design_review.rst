@@ -276,3 +276,77 @@ Review of the changed plan
        its half-bits from clk_bit's edges with one cycle of lag for mod, and
        the run stops two carrier cycles after the fourth bit.
      - logic bench (mid-bit data), run; whole bench bits_correct
+
+Review of the corner work
+-------------------------
+
+The design after the corner work was read as netlists and waveforms, with
+short runs on a copy, and each finding was reproduced before it was written.
+Figures in the last column come from the schematic, in the CI run named in
+the README unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RW1
+     - At slow_cold, 5.0 V and 20 uA the detector releases at about 75 us,
+       but the soft start ramps from zero and the input pair conducts only
+       near 1.0 V, so the regulator draws nothing until about 195 us and the
+       unloaded tank takes the coil to 5.94 V and vrect to 5.91 V.
+     - fatal
+     - While held, vsoft is clamped near the input pair's threshold by a
+       diode of the pair's length and x is parked near M7's threshold, so the
+       rail rises within 4 us to 19 us of the release and loads the tank.
+     - whole bench start_coil_peak_v and stress_margin_v from zero field at
+       every point, run; startup bench rail_peak_v and rail_delay_us at every
+       corner, run
+   * - RW2
+     - stress_margin_v judged gate-source, gate-drain and drain-source only,
+       and only after the restart, so the modulator loads' gate-to-body
+       voltage and the whole start-up went unjudged.
+     - moderate
+     - Every terminal pair, body included, of every g5v0d10v5 device is
+       judged from zero field. The settle at the defaults now only calibrates
+       the coupling, and the run starts again from zero field at the tight
+       options, so no figure comes from the trapezoidal spikes of the
+       defaults; the worst device, pair and time are printed in the run's
+       log.
+     - measurement test with a device stressed only gate to body (6 V, must
+       fail), run; whole bench at every point, run; six integrator settings
+       compared from zero field at slow_cold, 5.0 V, 20 uA (design notes),
+       run once outside signoff
+   * - RW3
+     - At fast_hot and 5.0 V the blocking comparator holds the switch half
+       on for about 250 ns after each turn-off, draws several microamperes
+       and slows the fast_hot whole runs to 40 to 63 minutes.
+     - serious
+     - The comparator's mirrors are built of equal fingers, so the switch
+       opens below its own on-state drop at every corner, and the hysteresis
+       is a PMOS current into the first stage's output, switched by n2.
+     - rectifier bench (turn-offs a cycle, half-cycles without exactly one
+       turn-off, comparator current, at 45 uA and 10 uA, rows at every
+       corner), run; whole-run times in the README
+   * - RW4
+     - At ss, -40 C with low passives, 5 of 30 reg_dc samples stay held at
+       vrect 2.0 V.
+     - moderate
+     - The release point was kept (at most 2.04 V there, more than 1 V below
+       the 3.1 V from which the tag must start), and reg_dc now reaches its
+       points from a vrect ramp as the tag does, printing each sample's
+       release point.
+     - reg_dc over 30 samples at tt (rail_mismatch), run;
+       ``make crossings`` at ss_cold_passives_low, run once outside signoff
+   * - RW5
+     - The rail capacitor is about 90 pF at the low MIM corner against the
+       planned 100 pF.
+     - moderate
+     - 63 units, 101 pF at the low MIM corner. The capacitor now takes
+       0.057 mm2, over the 0.05 mm2 that the plan's area budget allows it.
+     - loop and psrr at every corner, run; whole bench ripple_mv at fast_hot,
+       run

@@ -17,56 +17,37 @@ THRESHOLD_PER_SCATTER = 10
 MOD_GUARD = 1e-6
 
 
-def joined(settle, run, restart, name):
-    """One vector over the whole run: the settle up to the restart, then the run shifted by it."""
-    before = column(settle, "time") <= restart
-    after = np.concatenate([[True], np.diff(column(run, "time")) > 0])
-    time = np.concatenate([column(settle, "time")[before], column(run, "time")[after] + restart])
-    values = np.concatenate([column(settle, name)[before], column(run, name)[after]])
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return time[keep], values[keep]
-
-
-def split_at(settle, run, restart):
-    """The settle up to restart and the run with its time shifted by restart, as two tables."""
-    before = column(settle, "time") <= restart
-    first = {name: np.asarray(values)[before] for name, values in settle.items()}
-    second = {name: (np.asarray(values) + restart if name == "time" else values) for name, values in run.items()}
-    return [first, second]
-
-
-def device_stress(parts, devices):
-    """Largest voltage across any terminal pair of any device over the parts: (volts, device, pair, time).
+def device_stress(table, devices):
+    """Largest voltage across any terminal pair of any device: (volts, device, pair, time).
 
     The pairs are gate-source, gate-drain, drain-source, gate-body, source-body
     and drain-body.
     """
     worst = (-1.0, None, None, None)
-    for table in parts:
-        time = column(table, "time")
+    time = column(table, "time")
 
-        def voltage(net):
-            return np.zeros_like(time) if net == "0" else column(table, f"v({net})")
+    def voltage(net):
+        return np.zeros_like(time) if net == "0" else column(table, f"v({net})")
 
-        for device in devices:
-            drain, gate, source = voltage(device.drain), voltage(device.gate), voltage(device.source)
-            body = voltage(device.body)
-            pairs = (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source),
-                     ("gb", gate - body), ("sb", source - body), ("db", drain - body))
-            for pair, difference in pairs:
-                index = int(np.argmax(np.abs(difference)))
-                if abs(difference[index]) > worst[0]:
-                    worst = (float(abs(difference[index])), device.name, pair, float(time[index]))
+    for device in devices:
+        drain, gate, source = voltage(device.drain), voltage(device.gate), voltage(device.source)
+        body = voltage(device.body)
+        pairs = (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source),
+                 ("gb", gate - body), ("sb", source - body), ("db", drain - body))
+        for pair, difference in pairs:
+            index = int(np.argmax(np.abs(difference)))
+            if abs(difference[index]) > worst[0]:
+                worst = (float(abs(difference[index])), device.name, pair, float(time[index]))
     if worst[1] is None:
         raise WaveformError("no g5v0d10v5 device to judge")
     return worst
 
 
-def figures(settle, run, restart, devices, log_to=None):
-    """Figures of a whole run made of a settle up to restart and a run from there."""
+def figures(run, devices, log_to=None):
+    """Figures of a whole run from zero field."""
 
     def series(name):
-        return joined(settle, run, restart, name)
+        return column(run, "time"), column(run, name)
 
     time, rail = series("v(vdd18)")
     _, coil_a = series("v(coil_a)")
@@ -109,9 +90,9 @@ def figures(settle, run, restart, devices, log_to=None):
     _, settled = measure.window(time, coil, first_bit - 100e-6, first_bit)
     _, running = measure.window(time, rail, release, end)
 
-    # judge start-up and device voltages from zero field
-    _, starting = measure.window(time, np.abs(coil), 0, restart)
-    volts, device, pair, when = device_stress(split_at(settle, run, restart), devices)
+    # judge start-up before the release and device voltages from zero field
+    _, starting = measure.window(time, np.abs(coil), 0, release)
+    volts, device, pair, when = device_stress(run, devices)
     rail_peak = rail.max()
     if log_to is not None:
         print(f"whole: mod halves {halves}, early mod {early}, steps less the drift of {100 * drift:.4f}% "
@@ -135,10 +116,8 @@ def figures(settle, run, restart, devices, log_to=None):
     }
 
 
-def write_table(path, settle, run, restart, names):
-    """Write the joined vectors as a table that waveform.read_table reads."""
-    columns = [joined(settle, run, restart, name) for name in names]
-    time = columns[0][0]
-    data = np.column_stack([time] + [values for _, values in columns])
+def write_table(path, run, names):
+    """Write the run's vectors as a table that waveform.read_table reads."""
+    data = np.column_stack([column(run, "time")] + [column(run, name) for name in names])
     header = " ".join(["time", *names])
     np.savetxt(path, data, fmt=["%.15g"] + ["%.9g"] * len(names), header=header, comments="")

@@ -30,13 +30,15 @@ BENCHES = [
     ("modulator", "mod", []),
 ]
 FIELD_BENCHES = {"rectifier", "clock", "mod"}
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$", re.M)
+# "bench corner: figures", or "bench corner mismatch: figures" over the samples
+SUMMARY = re.compile(r"^(\S+) (\S+)( mismatch)?: (.*)$", re.M)
 
 
 def run(corner, conditions, bench, extra, out):
     """One signoff sim of bench at corner, as (exit code, output, table rows)."""
     folder = out / corner / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), *extra]
+    # one core a run, so that --jobs bounds the cores in use
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1", *extra]
     if bench in FIELD_BENCHES:
         command += conditions
     print(f"crossings: {bench} at {corner}", flush=True)
@@ -56,7 +58,7 @@ def figures(output, bench, corner):
     """The figure ranges that signoff sim printed for bench at corner."""
     for found in SUMMARY.finditer(output):
         if found.group(1) == bench and found.group(2) == corner:
-            return found.group(3)
+            return f"over the mismatch samples, {found.group(4)}" if found.group(3) else found.group(4)
     return ""
 
 

@@ -32,10 +32,16 @@ reservoir charges through the switch's well diode, so the bridge cannot
 load the tank both ways. A weak DC branch starts the reference from any
 state, and once it runs the switch's comparator takes over. The regulator
 holds its pass device off until a detector on the started bias sees vrect
-high enough for the loop, then releases it with its reference ramped from
-zero through an RC of about 50 us, so the rail rises without passing the
-logic cells' 1.95 V rating. The logic stays in reset until rst_n is
-released (from the testbench, since an on-chip reset is not built yet).
+high enough for the loop (about 1.4 V at fast_hot to 2.0 V at slow_cold).
+While it holds, the soft-start node is clamped near the input pair's
+threshold and the amplifier's output is parked near the second stage's
+threshold, so the rail starts to rise within a few microseconds of the
+release and carries the rail load from then on. The soft start then ramps
+the reference up to vref through an RC of about 50 us, so the rail rises
+without passing the logic cells' 1.95 V rating, and the tank is loaded
+before the coil can rise above its settled peak. The logic stays in reset
+until rst_n is released (from the testbench, since an on-chip reset is not
+built yet).
 
 ## Results
 
@@ -182,17 +188,19 @@ prints `signoff/pending`.
 
 The whole bench simulates the coil model, the five analog blocks and the
 logic as kit-cell transistors from zero field, in two ngspice runs that
-`python3 -m ratedcoil.whole_bench` makes for each point.
+`python3 -m ratedcoil.whole_bench` makes for each point. Both run on KLU.
 
-1. `benches/whole_settle.sp` settles the field at ngspice's default
-   tolerances with rst_n held low, and calibrates the coupling with
-   `benches/coupling.ctl` until the settled coil peak lands within 0.3% of
-   its aim (1.1% inside the field row).
-2. `benches/whole_run.sp` restarts from the settled state at 0.72 ms (every
-   node voltage and both coil currents) with `chgtol=1e-16 trtol=0.5`,
-   releases rst_n at 0.844 ms, 32 carrier cycles before the 1.1 ms settle
-   ends, sends 1101 with the data pin changing at mid-bit, and stops two
-   carrier cycles after the fourth bit.
+1. `benches/whole_settle.sp` only calibrates the coupling. At ngspice's
+   default tolerances it settles the field with rst_n held low and corrects
+   the coupling with `benches/coupling.ctl` until the settled coil peak
+   lands within 0.3% of its aim (1.1% inside the field row). It keeps no
+   waveform, and no figure but coupling_k and coil_peak_settle_v comes
+   from it.
+2. `benches/whole_run.sp` runs the whole circuit again from zero field at
+   that coupling with `chgtol=1e-16 trtol=0.5`, releases rst_n at
+   0.844 ms, sends 1101 with the data pin changing at mid-bit, and stops
+   two carrier cycles after the fourth bit. Every other figure, start-up
+   and device voltages included, comes from this one run.
 
 At the default tolerances the kit's flip-flops change state on the wrong
 edges, so the pattern is only decided at the tight options (see the design
@@ -204,15 +212,16 @@ envelope's half-to-half scatter over the last 256 us before the first bit.
 
 | figure | meaning |
 |---|---|
-| coil_target_v, coupling_k, coil_peak_default_v | field level asked for, calibrated coupling, settled peak at the default tolerances |
+| coil_target_v, coupling_k, coil_peak_settle_v | field level asked for, calibrated coupling, settled peak in the calibration at the default tolerances |
 | coil_peak_v | settled unmodulated coil peak at the tight tolerances, over the 100 us before the first bit |
+| start_coil_peak_v | coil's peak from zero field to the release of rst_n |
 | rail_min_v, rail_max_v, ripple_mv | rail from the release to the end of the fourth bit |
 | rail_peak_v | rail's peak from zero field |
 | vrect_min_v | rectified node from the release to the end |
 | bits_correct | bits of 1101 counted as above |
 | envelope_step_pct, envelope_drift_pct, envelope_scatter_pct | smallest bit step less the drift, the drift, the scatter |
 | edge_errors | carrier cycles without exactly one clock edge after the release |
-| device_margin_v | 5.5 V less the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any g5v0d10v5 device at the tight tolerances (the device is named in the run's command.log) |
+| device_margin_v | 5.5 V less the largest voltage across any terminal pair (gate, drain, source and body) of any g5v0d10v5 device from zero field; the device, pair and time are named in the run's command.log |
 | stress_margin_v | the smaller of device_margin_v and 1.95 V less rail_peak_v |
 
 ## Ports
