@@ -644,7 +644,7 @@ Rail capacitor under 100 pF at the low MIM corner
   ===========================  ===============  ===============  ===============
   regulator                    tt               slow_cold        fast_hot
   ===========================  ===============  ===============  ===============
-  56 units (README results)    27.4 dB, 65.7,   27.7 dB, 69.0,   26.8 dB, 62.0,
+  56 units (corner work CI)    27.4 dB, 65.7,   27.7 dB, 69.0,   26.8 dB, 62.0,
                                14.4 dB          12.4 dB          14.8 dB
   63 units alone               27.5 dB, 64.5,   27.8 dB, 67.8,   26.9 dB, 60.8,
                                15.3 dB          13.4 dB          15.6 dB
@@ -655,6 +655,22 @@ Rail capacitor under 100 pF at the low MIM corner
   Each cell gives the 250 kHz rejection (psrr bench), the phase margin in
   degrees and the gain margin (loop bench). The row with 63 units alone was
   run on a copy of the earlier netlist with only CRAIL changed.
+
+Rail above its setting near dropout at the weak field
+  In the CI run of 38da4cd the whole circuit at fast_hot, 3.2 V and 20 uA
+  (the stretch point, schematic) took the rail to 1.880 V at 279 us, while
+  every point at 3.5 V and 5.0 V peaked at 1.803 V at most. The detector
+  releases the pass device at vrect 1.37 V to 1.93 V at fast_hot (startup
+  bench), and at this field the rail load and the tank hold vrect between
+  about 1.7 V and 1.9 V for 200 us, with about 0.2 V of ripple. Over that
+  time the rail follows vrect's peaks less about 20 mV, and it comes back to
+  1.80 V within 20 us once vrect's trough passes about 1.8 V. Read from vrect
+  and the rail alone (the run keeps no node inside the regulator), the error
+  amplifier does not hold the pass device back on the ripple's peaks while
+  vrect dips below its headroom on the troughs; this was not probed further (``doc/plots/startup_fast_hot_3p2V_20uA.png``). The
+  peak is under the logic cells' 1.95 V rating and no row misses, so it is
+  not mended here. A field that holds vrect just under 2 V for longer, as a
+  tag moving slowly into the field would see, was not simulated.
 
 Tag logic
 ---------

@@ -46,97 +46,117 @@ built yet).
 ## Results
 
 Every figure below comes from the schematic (xschem netlists, no layout yet)
-in the CI rehearsal of this revision's circuits (`.ci/run` on a clean clone,
-`signoff run signoff/frontend.toml`, SIGNOFF FAIL only on the two circuit
-faults, whose fault runs had no `build` step and so simulated the unpatched
-netlists; every specification row was met or on the pending list). The
-corners are tt (27 C), slow_cold (ss, -40 C, R and C high) and fast_hot
-(ff, 85 C, R and C low). The block benches run on the real bias reference.
+in the CI run of commit 38da4cd (`.ci/run` on a clean clone with an empty
+HOME, `signoff run signoff/frontend.toml`). Its verdict was SIGNOFF OPEN:
+28 of 32 specification items passed, the four open ones (model_agreement,
+flow_routing, flow_setup, flow_hold) are on the pending list because the
+model and the logic's flow are not built, and the three planted faults were
+caught. The corners are tt (27 C), slow_cold (ss, -40 C, R and C high) and
+fast_hot (ff, 85 C, R and C low). The block benches run on the real bias
+reference.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| settled modulation depth | 15% to 30% | 21.9% to 24.7% | 20.7% to 23.6% | 21.3% to 25.8% | mod, 3.5 and 5.0 V, 0 and 20 uA |
-| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 27.4 dB | 27.7 dB | 26.8 dB | psrr, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
-| regulator phase margin | at least 45 degrees | 65.7 degrees | 69.0 degrees | 62.0 degrees | loop, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
-| regulator gain margin | at least 10 dB | 14.4 dB | 12.4 dB | 14.8 dB | loop, worst of the same four |
-| rail peak at start-up | at most 1.95 V (own row) | 1.801 V | 1.801 V | 1.802 V | startup, vrect ramps of 20 us, 100 us and 1 ms, 0 and 20 uA |
+| settled modulation depth | 15% to 30% | 22.1% to 25.4% | 20.8% to 23.8% | 23.8% to 27.1% | mod, 3.5 and 5.0 V, 0 and 20 uA |
+| rejection, vrect to rail, 250 kHz | at least 25 dB (35 dB stretch) | 27.4 dB | 27.7 dB | 26.9 dB | psrr, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator phase margin | at least 45 degrees | 64.4 degrees | 67.7 degrees | 60.7 degrees | loop, worst of vrect 2.0 and 5.0 V, 0 and 20 uA |
+| regulator gain margin | at least 10 dB | 15.1 dB | 13.2 dB | 15.5 dB | loop, worst of the same four |
+| rail peak at start-up | at most 1.95 V (own row) | 1.801 V | 1.801 V | 1.800 V | startup, vrect ramps of 20 us, 100 us and 1 ms, 0 and 20 uA |
+| release of the pass device | (printed) | vrect 1.68 V to 2.26 V | 1.99 V to 2.66 V | 1.37 V to 1.93 V | startup, the same six ramps |
+| rail rising after the release | (printed) | 4.3 us to 16.0 us | 6.2 us to 19.3 us | 4.1 us to 9.2 us | startup, the same six ramps |
 | bias start-up ratio | 0.9 to 1.1 | 0.9999 to 1.0000 | 1.0000 | 0.9999 to 1.0000 | bias, ramps and the zero-current state |
-| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.040 V to 0.043 V | 0.027 V to 0.036 V | 0.074 V to 0.086 V | rectifier, 2.8 and 5.0 V |
-| rectifier reverse charge | at most 5% (own row) | under 0.001% | 0.38% to 0.76% | under 0.001% | rectifier, 2.8 and 5.0 V |
-| quiescent current from vrect, logic idle | at most 20 uA | 11.7 uA at 3.5 V, 13.3 uA at 5.0 V | | | quiescent |
-| rail over mismatch | 1.71 V to 1.89 V | 1.783 V to 1.817 V | | | reg_dc, 30 samples at vrect 2.0 and 5.0 V, 0 and 20 uA |
+| rectifier drop at 45 uA | at most 0.25 V (own row) | 0.031 V to 0.042 V | 0.027 V to 0.036 V | 0.034 V to 0.045 V | rectifier, 2.8 and 5.0 V |
+| rectifier reverse charge | at most 5% (own row) | under 0.001% | 0.52% to 0.64% | under 0.001% | rectifier, 2.8 and 5.0 V |
+| blocking switch turn-offs a carrier cycle | 2 (own row) | 2 | 2 | 2 | rectifier, 2.8 and 5.0 V, at 45 uA and at 10 uA |
+| half-cycles without exactly one turn-off | 0 (own row) | 0 | 0 | 0 | rectifier, the same four |
+| blocking comparator's current from vrect | at most 1 uA (own row) | 0.42 uA to 0.81 uA | 0.34 uA to 0.73 uA | 0.56 uA to 0.96 uA | rectifier, 2.8 and 5.0 V at 45 uA |
+| the same at 10 uA | at most 1 uA (own row) | 0.38 uA to 0.71 uA | 0.30 uA to 0.64 uA | 0.51 uA to 0.88 uA | rectifier, 2.8 and 5.0 V at 10 uA |
+| quiescent current from vrect, logic idle | at most 20 uA | 11.6 uA at 3.5 V, 12.8 uA at 5.0 V | | | quiescent |
+| rail over mismatch | 1.71 V to 1.89 V | 1.790 V to 1.813 V | | | reg_dc, 30 samples at vrect 2.0 and 5.0 V, 0 and 20 uA, each reached by a vrect ramp |
 | clock edges over mismatch | 0 missing or extra | 0 in all 20 runs | | | clock, 10 samples at 3.5 and 5.0 V |
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | | | logic (Icarus) |
 
-These figures were made before the leaf schematics were redrawn with wires.
-The drawing tests show that every cell is the same circuit, but xschem now
-writes the devices in another order, and at ngspice's default tolerances
-that moves the figures a little. The mod bench at tt
-(`signoff sim signoff/frontend.toml mod --corner tt`, schematic) gave 21.8%
-to 24.4% on the redrawn cells against 21.8% to 24.7% from the earlier
-drawing's netlists run the same way, and the psrr and loop benches at tt gave the figures in
-the table.
-
 signoff runs the mismatch rows at tt only, and the quiescent row is bound at
 tt by the specification. The rejection, loop, rectifier and quiescent
-figures above are worst cases over the conditions named.
+figures above are worst cases over the conditions named. In reg_dc the 30
+samples released the pass device at vrect 1.65 V to 1.70 V at tt.
 
 The whole circuit (coil model, five analog blocks and the logic as kit-cell
-transistors, from zero field) in the same run, with mod checked half-bit by
-half-bit in every run. The step column gives the smallest bit step less the
-drift, the drift and the scatter; a bit counts when its step exceeds ten
-times the scatter. The device margin is 5.5 V less the largest terminal
-voltage of any g5v0d10v5 device after the restart, and the stress margin
-also holds 1.95 V less the rail's peak. The 3.2 V rows are the stretch
-point:
+transistors) runs once from zero field at the tight tolerances in each run,
+with mod checked half-bit by half-bit. The start column is the coil's peak
+from zero field to the release of rst_n; the step column gives the
+smallest bit step less the drift, the drift and the scatter, and a bit
+counts when its step exceeds ten times the scatter. The device margin is
+5.5 V less the largest voltage across any terminal pair, body included, of
+any g5v0d10v5 device from zero field, with the device and pair; the stress
+margin also holds 1.95 V less the rail's peak. The time column gives the
+calibration settles and the run, each on one thread with eight runs on the
+eight cores. The 3.2 V rows are the stretch point:
 
-| corner, condition | coil peak | rail min to max | ripple | rail peak | vrect min | bits | step, drift, scatter | device margin | stress margin | edge errors |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 3.2 V, 20 uA | 3.177 V | 1.797 V to 1.803 V | 6.21 mV | 1.803 V | 2.30 V | 4 of 4 | 0.326%, 0.0083%, 0.0035% | 2.32 V | 0.147 V | 0 |
-| tt, 3.5 V, 0 uA | 3.479 V | 1.798 V to 1.802 V | 3.83 mV | 1.804 V | 2.58 V | 4 of 4 | 0.175%, 0.0094%, 0.0028% | 2.02 V | 0.146 V | 0 |
-| tt, 3.5 V, 20 uA | 3.477 V | 1.797 V to 1.803 V | 5.82 mV | 1.803 V | 2.51 V | 4 of 4 | 0.409%, 0.0086%, 0.0034% | 2.02 V | 0.147 V | 0 |
-| tt, 5.0 V, 0 uA | 5.123 V | 1.799 V to 1.802 V | 3.65 mV | 1.802 V | 3.76 V | 4 of 4 | 0.556%, 0.0407%, 0.0177% | 0.38 V | 0.148 V | 0 |
-| tt, 5.0 V, 20 uA | 5.093 V | 1.797 V to 1.802 V | 5.09 mV | 1.802 V | 3.77 V | 4 of 4 | 1.266%, 0.0325%, 0.0205% | 0.41 V | 0.148 V | 0 |
-| slow_cold, 3.2 V, 20 uA | 3.170 V | 1.797 V to 1.802 V | 4.81 mV | 1.802 V | 2.39 V | 4 of 4 | 0.233%, -0.0153%, 0.0065% | 2.30 V | 0.148 V | 0 |
-| slow_cold, 3.5 V, 0 uA | 3.458 V | 1.798 V to 1.801 V | 2.82 mV | 1.801 V | 2.66 V | 4 of 4 | 0.108%, 0.0051%, 0.0015% | 2.04 V | 0.149 V | 0 |
-| slow_cold, 3.5 V, 20 uA | 3.460 V | 1.797 V to 1.802 V | 4.53 mV | 1.802 V | 2.60 V | 4 of 4 | 0.287%, -0.0132%, 0.0057% | 2.02 V | 0.148 V | 0 |
-| slow_cold, 5.0 V, 0 uA | 5.077 V | 1.799 V to 1.801 V | 2.87 mV | 1.801 V | 3.83 V | 4 of 4 | 0.357%, 0.0204%, 0.0072% | 0.42 V | 0.149 V | 0 |
-| slow_cold, 5.0 V, 20 uA | 5.070 V | 1.798 V to 1.802 V | 4.49 mV | 1.802 V | 3.82 V | 4 of 4 | 0.834%, 0.0074%, 0.0028% | 0.43 V | 0.148 V | 0 |
-| fast_hot, 3.2 V, 20 uA | 3.181 V | 1.796 V to 1.805 V | 8.57 mV | 1.805 V | 2.23 V | 4 of 4 | 0.593%, 0.0048%, 0.0025% | 2.32 V | 0.145 V | 0 |
-| fast_hot, 3.5 V, 0 uA | 3.463 V | 1.798 V to 1.803 V | 5.82 mV | 1.803 V | 2.50 V | 4 of 4 | 0.334%, 0.0053%, 0.0021% | 2.04 V | 0.147 V | 0 |
-| fast_hot, 3.5 V, 20 uA | 3.480 V | 1.796 V to 1.804 V | 8.01 mV | 1.804 V | 2.45 V | 4 of 4 | 0.715%, 0.0119%, 0.0069% | 2.02 V | 0.146 V | 0 |
-| fast_hot, 5.0 V, 0 uA | 5.104 V | 1.798 V to 1.804 V | 5.52 mV | 1.804 V | 3.63 V | 4 of 4 | 0.870%, 0.0230%, 0.0121% | 0.40 V | 0.146 V | 0 |
-| fast_hot, 5.0 V, 20 uA | 5.081 V | 1.797 V to 1.803 V | 6.64 mV | 1.803 V | 3.61 V | 4 of 4 | 1.896%, 0.0173%, 0.0129% | 0.42 V | 0.147 V | 0 |
+| corner, condition | coil peak | start | rail min to max | ripple | rail peak | vrect min | bits | step, drift, scatter | device margin | stress margin | edge errors | time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 3.2 V, 20 uA | 3.171 V | 3.169 V | 1.797 V to 1.803 V | 5.80 mV | 1.803 V | 2.30 V | 4 of 4 | 0.322%, 0.0024%, 0.0021% | 2.33 V, xmna gd | 0.147 V | 0 | 4.0 + 22.9 min |
+| tt, 3.5 V, 0 uA | 3.477 V | 3.470 V | 1.798 V to 1.802 V | 3.45 mV | 1.802 V | 2.59 V | 4 of 4 | 0.170%, 0.0067%, 0.0026% | 2.02 V, xmna gd | 0.148 V | 0 | 2.2 + 25.1 min |
+| tt, 3.5 V, 20 uA | 3.471 V | 3.469 V | 1.797 V to 1.803 V | 5.43 mV | 1.803 V | 2.52 V | 4 of 4 | 0.402%, 0.0029%, 0.0024% | 2.03 V, xmna gd | 0.147 V | 0 | 4.2 + 24.9 min |
+| tt, 5.0 V, 0 uA | 5.090 V | 5.085 V | 1.799 V to 1.802 V | 3.25 mV | 1.802 V | 3.74 V | 4 of 4 | 0.507%, 0.0073%, 0.0037% | 0.41 V, xmna gd | 0.148 V | 0 | 3.1 + 26.1 min |
+| tt, 5.0 V, 20 uA | 5.073 V | 5.073 V | 1.798 V to 1.802 V | 4.56 mV | 1.802 V | 3.72 V | 4 of 4 | 1.177%, 0.0008%, 0.0013% | 0.43 V, xmna gd | 0.148 V | 0 | 7.4 + 26.6 min |
+| slow_cold, 3.2 V, 20 uA | 3.167 V | 3.165 V | 1.798 V to 1.802 V | 4.56 mV | 1.802 V | 2.39 V | 4 of 4 | 0.213%, 0.0041%, 0.0020% | 2.33 V, xmna gd | 0.148 V | 0 | 4.5 + 23.9 min |
+| slow_cold, 3.5 V, 0 uA | 3.471 V | 3.457 V | 1.799 V to 1.801 V | 2.53 mV | 1.801 V | 2.68 V | 4 of 4 | 0.105%, 0.0110%, 0.0038% | 2.03 V, xm13 ds | 0.149 V | 0 | 2.1 + 25.8 min |
+| slow_cold, 3.5 V, 20 uA | 3.466 V | 3.463 V | 1.798 V to 1.802 V | 4.28 mV | 1.802 V | 2.60 V | 4 of 4 | 0.270%, 0.0046%, 0.0022% | 2.03 V, xmna gd | 0.148 V | 0 | 4.5 + 26.9 min |
+| slow_cold, 5.0 V, 0 uA | 5.095 V | 5.084 V | 1.799 V to 1.801 V | 2.56 mV | 1.801 V | 3.85 V | 4 of 4 | 0.336%, 0.0146%, 0.0061% | 0.40 V, xmna gd | 0.149 V | 0 | 11.8 + 25.5 min |
+| slow_cold, 5.0 V, 20 uA | 5.082 V | 5.081 V | 1.798 V to 1.802 V | 4.16 mV | 1.802 V | 3.82 V | 4 of 4 | 0.826%, 0.0040%, 0.0031% | 0.42 V, xmna gd | 0.148 V | 0 | 3.9 + 28.2 min |
+| fast_hot, 3.2 V, 20 uA | 3.177 V | 3.174 V | 1.795 V to 1.803 V | 8.02 mV | 1.880 V | 2.20 V | 4 of 4 | 0.485%, 0.0066%, 0.0044% | 2.32 V, xmna gd | 0.070 V | 0 | 4.3 + 23.1 min |
+| fast_hot, 3.5 V, 0 uA | 3.475 V | 3.472 V | 1.797 V to 1.802 V | 5.22 mV | 1.802 V | 2.48 V | 4 of 4 | 0.276%, 0.0036%, 0.0014% | 2.02 V, xmna gd | 0.148 V | 0 | 2.2 + 23.4 min |
+| fast_hot, 3.5 V, 20 uA | 3.470 V | 3.470 V | 1.795 V to 1.803 V | 7.56 mV | 1.803 V | 2.40 V | 4 of 4 | 0.602%, 0.0006%, 0.0008% | 2.03 V, xmna gd | 0.147 V | 0 | 4.3 + 24.9 min |
+| fast_hot, 5.0 V, 0 uA | 5.058 V | 5.057 V | 1.797 V to 1.802 V | 4.96 mV | 1.802 V | 3.59 V | 4 of 4 | 0.767%, 0.0025%, 0.0021% | 0.44 V, xmna gd | 0.148 V | 0 | 3.4 + 25.1 min |
+| fast_hot, 5.0 V, 20 uA | 5.116 V | 5.116 V | 1.796 V to 1.802 V | 6.31 mV | 1.802 V | 3.64 V | 4 of 4 | 1.745%, -0.0004%, 0.0004% | 0.38 V, xmna gd | 0.148 V | 0 | 4.4 + 24.1 min |
 
 Every binding row of the whole circuit is met at every corner: 4 of 4 bits,
 mod right in every half-bit and low for the 32 edges after the release, no
-carrier cycle without exactly one clock edge, the rail within 1.796 V to
-1.805 V and at most 8.6 mV of ripple. The worst device is a bridge transistor
-(xmna or xmpa of the rectifier), at about the coil peak from gate to drain.
-The plot of a tt run at 3.5 V and 20 uA
-(`doc/plots/whole_tt_3p5V_20uA.png`, drawn by `python3 -m ratedcoil.plots`
-from an earlier run's whole.dat, before the corner work) shows the reader
-envelope's step, the coil, mod and the rail.
+carrier cycle without exactly one clock edge, the rail within 1.795 V to
+1.803 V after the release and at most 7.6 mV of ripple. From zero field the
+coil rises to its settled peak without overshoot (the start is at or
+below the coil peak at every point, against 5.94 V at slow_cold, 5.0 V and
+20 uA before the start-up clamp), and the worst device is a bridge transistor (xmna of the
+rectifier) at about the coil peak from gate to drain, or at slow_cold,
+3.5 V and 0 uA a clock comparator device at 3.47 V drain to source. The
+stress margin at 3.5 V and 5.0 V is 0.147 V to 0.149 V, set by the rail's
+peak.
 
-Each whole run is two ngspice runs on one thread. In the CI rehearsal, with
-eight runs on the eight cores, the settles at the default tolerances took
-4 to 6 minutes at tt and slow_cold at 3.5 V and up to 17 minutes at
-fast_hot, 5.0 V (three or four calibration settles), and the part after the
-restart took 16 to 20 minutes at tt and slow_cold and 29 to 39 minutes at
-fast_hot, where the blocking comparator chatters for about 200 ns in every
-carrier cycle. The plan's aim is 10 minutes a run. The rehearsal took
-91 minutes on 8 cores, over the 30-minute aim, because the fifteen whole
-runs alone need about 400 processor-minutes and the fast_hot ones set the
-end. After it, the calibration's first guess was taken from the rehearsal's
-calibrated settles, which removes one or two settles at fast_hot and tt at
-5.0 V. That change was not run through CI again.
+At the fast_hot stretch point (3.2 V, 20 uA) the rail reached 1.880 V at
+279 us, before rst_n was released: the detector releases the pass device
+at about 1.4 V there, and while vrect climbs slowly through 1.7 V to 1.9 V
+with about 0.2 V of ripple, the rail follows vrect's peaks less about
+20 mV, until vrect's trough passes about 1.8 V. It stays under the logic
+cells' 1.95 V rating, and the points at 3.5 V and 5.0 V see 1.803 V at
+most; the design notes say what was and was not looked at.
+
+`doc/plots/whole_tt_3p5V_20uA.png` shows the reader envelope's step, the
+tag coil, mod and the rail at tt, 3.5 V and 20 uA, and
+`doc/plots/startup_slow_cold_5p0V_20uA.png` and
+`doc/plots/startup_fast_hot_3p2V_20uA.png` show the coil's peak in each
+carrier cycle, vrect and the rail from zero field to the release, all
+drawn by `python3 -m ratedcoil.plots` from that CI run's whole.dat files.
+
+That CI run took 63 minutes of wall time and 491 processor-minutes on 8
+cores, with the fifteen whole runs in two waves; the aim is 30 minutes.
+Each whole run's tight run simulates 2.14 ms at about 1200 time points a
+carrier cycle, most of them at the clock comparator's edges, where the
+logic is clocked, and at the blocking switch's edges.
+
+The rail capacitor is 63 MIM units, 101 pF at the low MIM corner, and
+takes 0.057 mm2, over the 0.05 mm2 that the plan's area budget gives it
+(see the design review).
 
 The crossings outside the sign-off corners (ss at -40 C with typical and
 with low passives, ff at 85 C with typical passives at the weak field and
 with high passives) are in `doc/crossings.rst`, from one `make crossings`
-run on the schematic. Every row that those runs judged was met. At ss,
--40 C with low passives, 5 of 30 mismatch samples of reg_dc held the pass
-device off at vrect 2.0 V, which is on the pending list.
+run on the schematic after the start-up and blocking comparator changes.
+Every binding row that those runs judged was met; the rejection's stretch
+goal was missed at each. At ss, -40 C with low passives, the 30 reg_dc
+samples released the pass device at vrect 1.99 V to 2.04 V, more than 1 V
+below the vrect from which the tag must start, and held the rail at
+1.791 V to 1.812 V at vrect 2.0 V.
 
 ## Running it
 
