@@ -46,21 +46,13 @@ def device_stress(table, devices):
 def figures(run, devices, log_to=None):
     """Figures of a whole run from zero field."""
 
-    def series(name):
-        return column(run, "time"), column(run, name)
-
-    time, rail = series("v(vdd18)")
-    _, coil_a = series("v(coil_a)")
-    _, coil_b = series("v(coil_b)")
-    _, vrect = series("v(vrect)")
-    _, clock = series("v(clk_carrier)")
-    _, reader = series("v(reader)")
-    _, mod = series("v(xdut.mod)")
-    _, clk_bit = series("v(clk_bit)")
-    coil = coil_a - coil_b
+    time, rail, vrect = column(run, "time"), column(run, "v(vdd18)"), column(run, "v(vrect)")
+    coil = column(run, "v(coil_a)") - column(run, "v(coil_b)")
+    clock, reader = column(run, "v(clk_carrier)"), column(run, "v(reader)")
+    mod, clk_bit = column(run, "v(xdut.mod)"), column(run, "v(clk_bit)")
 
     # find the release and the half-bits from clk_bit's edges
-    release = measure.rising_crossings(time, series("v(rst_n)")[1], 0.9)
+    release = measure.rising_crossings(time, column(run, "v(rst_n)"), 0.9)
     if len(release) != 1:
         raise WaveformError(f"expected one release of rst_n, found {len(release)}")
     release = release[0]
