@@ -350,3 +350,10 @@ the README unless the row says otherwise.
        0.057 mm2, over the 0.05 mm2 that the plan's area budget allows it.
      - loop and psrr at every corner, run; whole bench ripple_mv at fast_hot,
        run
+   * - RW6
+     - The README named neither the reader drive nor the tuning, and the
+       model defaulted to 330 pF.
+     - moderate
+     - The README names the fixture and its coupling range; the model
+       defaults to 344 pF.
+     - whole bench coupling_k, all corners, run

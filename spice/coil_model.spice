@@ -2,7 +2,8 @@
 
 * Reader coil, series-tuned, Q 15 with the 10 ohm driver. Tag coil, Q 25,
 * parallel-tuned by ctune together with the IP's own input capacitance.
-.subckt coil_model drive reader coil_a coil_b params: kc=0.035 ctune=330p
+* ctune defaults to the 344 pF with which every bench tunes the tag.
+.subckt coil_model drive reader coil_a coil_b params: kc=0.035 ctune=344p
 rdrive drive n1 10
 c1 n1 reader 1.62114n
 l1 reader n2 1m

@@ -55,6 +55,23 @@ caught. The corners are tt (27 C), slow_cold (ss, -40 C, R and C high) and
 fast_hot (ff, 85 C, R and C low). The block benches run on the real bias
 reference.
 
+Every figure here is taken on one reader fixture, the coil model in
+`spice/coil_model.spice`: its reader coil driven by a 0.5 V peak, 125 kHz
+sine behind the model's 10 ohm, and the tag coil tuned by 344 pF. With that
+drive, the field range and loads (3.5 V to 5.0 V, 0 and 20 uA) need a
+coupling of k = 0.0139 to 0.0376 over the three corners, from slow_cold at
+3.5 V and 0 uA to fast_hot at 5.0 V and 20 uA, and the 3.2 V stretch point
+needs 0.0242 to 0.0272. These are the coupling_k of the whole bench's
+calibration settles, run on the schematic with `signoff sim
+signoff/frontend.toml whole` at each corner on commit b7561e7, whose
+circuit, benches and calibration are those of the CI run above (the judged
+runs after them were stopped there). A weaker reader drive needs a larger
+k for the same field level, and the reader's loss, reflected across the
+tank as about 4.06 mS times k squared, then takes the settled depth below
+15% (by the design review's hand figure, case CP1, 11% at k = 0.05, 3.5 V
+and 20 uA). So the depth row, like the reader-envelope step, holds for
+this drive.
+
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | settled modulation depth | 15% to 30% | 22.1% to 25.4% | 20.8% to 23.8% | 23.8% to 27.1% | mod, 3.5 and 5.0 V, 0 and 20 uA |
